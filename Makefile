@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv tables sim signoff test clean crossings
+.PHONY: all venv tables sim signoff test clean crossings blocks
 
 all: tables
 
@@ -44,3 +44,8 @@ crossings: tables
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench > build/crossings/$$bench.txt 2>&1 || exit 1; \
 	  tail -n 3 build/crossings/$$bench.txt; done
+
+# one block testbench at the five corners, run by hand
+BENCH ?= bank_junction
+blocks: tables
+	signoff sim benches/blocks/blocks.toml $(BENCH)
