@@ -36,14 +36,16 @@ xreset gate rst_b vc vc sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2
 * the textbook half (0.5 left +1.05 mV, 0.75 left -0.26 mV at tt).
 xdummy gate rst gate vc sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 
-* opposite junction, n+ in an isolated p-well on vc
+* opposite junction, an off nfet in an isolated p-well on vc
 * The p+ junctions of the three pfets conduct only when the gate rises above
-* Vc, so a large swing pumps the gate down (18 mV at ff_cold for 45 mV). This
-* n+ diode conducts the other way. At its smallest legal size it carries 1.0 to
-* 1.1 times their current at 45 mV cold and 1.6 times hot, at the Vc for 80 kHz
-* (bank_junction). Above about 1.2 V the leak's channel takes over, where the
-* overdrive is large enough not to need it.
-xdn vc gate sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+* Vc, so a large swing pumps the gate down (18 mV at ff_cold for 45 mV). The
+* drain of this nfet puts an n+ junction on the gate that conducts the other
+* way. W 0.84 carries 0.84 to 0.96 times their current at 45 mV at every corner
+* with Vc = 1.15 V (bank_junction). Above about 1.2 V the leak's own channel
+* takes over, where the overdrive is large enough not to need it. The kit's
+* pw2nd diode was tried first, but its tiny series resistance makes an internal
+* node that ngspice solves badly and the gates drifted by 2 mV in transients.
+xdn gate vss vc vc sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends qfg_gate
 
 .subckt qfg_bank inp inn outp outn v1p v1n sa sb sc sd vc rst_b vdd vss

@@ -1,4 +1,4 @@
-bank gate junctions: p+ of the leak, reset and compensation pfets against the n+ diode
+bank gate junctions: p+ of the leak, reset and compensation pfets against the n+ drain
 .param vcm=0.35
 
 * The currents at 45 mV are attoamps at -20 C, below what ngspice resolves, so
@@ -16,8 +16,8 @@ xleak gp vdd vc vc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xreset gp vdd vc vc sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdummy gp 0 gp vc sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 
-* n+ side
-xdn vc gn sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+* n+ side: the off nfet in its isolated p-well
+xdn gn 0 vc vc sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .control
 set num_threads=1
