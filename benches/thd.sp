@@ -1,6 +1,7 @@
-cleqf distortion: 400 mVppd at 10 kHz with fc at 80 kHz
+cleqf distortion: 400 mVppd at 10 kHz, fc at 80 kHz unless fset says otherwise
 .include cells/cleqf.spice
-.param vcm=0.35 vcv=1.2 swing=100m
+.param vcm=0.35 vcv=1.2 swing=100m fset=80k
+.csparam fset={fset}
 .options reltol=1e-4
 
 vinp sip 0 dc {vcm} ac 0.5 sin({vcm} {swing} 10k)
@@ -13,8 +14,9 @@ xdut inp inn outp outn vc pd ibias vdd 0 cleqf
 set num_threads=1
 save outp outn vdd
 
-* Vc for fc = 80 kHz, bisection on the awake AC response
-set target = 80e3
+* Vc for fc = fset, bisection on the awake AC response
+let setting = fset
+set target = "$&setting"
 set lo = 0.8
 op
 let supply = v(vdd)
@@ -55,6 +57,8 @@ let harmonics = 0
 foreach k 2 3 4 5
   let h = mean(vo * cos($k * w))^2 + mean(vo * sin($k * w))^2
   let harmonics = harmonics + h
+  let hd = 10 * log10(h / fundamental)
+  echo "hd$k = $&hd dBc"
 end
 let thd = 10 * log10(harmonics / fundamental)
 let amplitude = 2000 * sqrt(fundamental)

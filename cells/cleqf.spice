@@ -33,6 +33,16 @@ xc2n2 sd y2n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc2n3 sd y2n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc2n4 sd y2n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
+* neutralization of the R1 and R3 feedthrough, 10 um plates of about 200 fF
+* The large coupling plate on the signal end of R1 and R3 couples through the
+* gate and channel into the virtual ground, which lifted the 240 kHz response
+* 0.3 dB at tt. The same capacitance from the opposite signal cancels it
+* differentially.
+xcnp1 sa inn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcnp3 sa y2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcnn1 sb inp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcnn3 sb y2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * bias, power-down and wake-up
 xbias ibias pdi pd_b ib1 ib2 itim bias_ok vdd vss bias
 xwake pd bias_ok itim rst_b pdi pd_b vdd vss wake

@@ -12,10 +12,9 @@ xs2 m1 gate m2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 
 xs3 m2 gate b vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends qfg_finger
 
-* gate network: coupling, leak and reset
-.subckt qfg_gate a b gate vc rst_b rst vdd vss
-xca gate a sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcb gate b sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* gate network: leak, reset and opposite junction
+.subckt qfg_gate gate vc rst_b rst vdd vss
+
 
 * leak, off with its gate at vdd and its nwell on vc
 * Every junction on the gate returns to vc, so the DC level is Vc to within
@@ -50,6 +49,17 @@ xdn gate vss vc vc sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 
 .subckt qfg_bank inp inn outp outn v1p v1n sa sb sc sd vc rst_b vdd vss
 
+* coupling plates
+* Every resistor has its end b on a virtual ground, so only the signal end a
+* swings, and the quadratic term cancels when the gate follows n/2 (about
+* 0.58) of a, not half of the two ends' mean. R1 and R3 carry the full input
+* and output swing, so their plate on a is 22 um against 7 um on b. Equal 7 um
+* plates left R1 close to saturation at full scale with fc at 40 kHz (thd_40k
+* -40.1 dBc at ff_cold), and 24 um already overshoots at ss_hot (thd bench,
+* plate swept 7 to 30 um). R2 and R4 see a quarter of the swing or less and
+* keep equal plates: a large plate there made them store more of v1's
+* start-up transient at the release.
+
 * rst for the compensation devices, after rst_b so that it falls just after the
 * switches open
 xinvn rst rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -63,7 +73,9 @@ xr1p4 inp sa g1p vss qfg_finger
 xr1p5 inp sa g1p vss qfg_finger
 xr1p6 inp sa g1p vss qfg_finger
 xr1p7 inp sa g1p vss qfg_finger
-xg1p inp sa g1p vc rst_b rst vdd vss qfg_gate
+xca1p g1p inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcb1p g1p sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xg1p g1p vc rst_b rst vdd vss qfg_gate
 
 * R1 input, inn to sb
 xr1n1 inn sb g1n vss qfg_finger
@@ -73,7 +85,9 @@ xr1n4 inn sb g1n vss qfg_finger
 xr1n5 inn sb g1n vss qfg_finger
 xr1n6 inn sb g1n vss qfg_finger
 xr1n7 inn sb g1n vss qfg_finger
-xg1n inn sb g1n vc rst_b rst vdd vss qfg_gate
+xca1n g1n inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcb1n g1n sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xg1n g1n vc rst_b rst vdd vss qfg_gate
 
 * R2 damping, v1p to sa
 xr2p1 v1p sa g2p vss qfg_finger
@@ -86,7 +100,9 @@ xr2p7 v1p sa g2p vss qfg_finger
 xr2p8 v1p sa g2p vss qfg_finger
 xr2p9 v1p sa g2p vss qfg_finger
 xr2p10 v1p sa g2p vss qfg_finger
-xg2p v1p sa g2p vc rst_b rst vdd vss qfg_gate
+xca2p g2p v1p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcb2p g2p sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xg2p g2p vc rst_b rst vdd vss qfg_gate
 
 * R2 damping, v1n to sb
 xr2n1 v1n sb g2n vss qfg_finger
@@ -99,7 +115,9 @@ xr2n7 v1n sb g2n vss qfg_finger
 xr2n8 v1n sb g2n vss qfg_finger
 xr2n9 v1n sb g2n vss qfg_finger
 xr2n10 v1n sb g2n vss qfg_finger
-xg2n v1n sb g2n vc rst_b rst vdd vss qfg_gate
+xca2n g2n v1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcb2n g2n sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xg2n g2n vc rst_b rst vdd vss qfg_gate
 
 * R3 feedback, crossed: outn to sa
 xr3p1 outn sa g3p vss qfg_finger
@@ -109,7 +127,9 @@ xr3p4 outn sa g3p vss qfg_finger
 xr3p5 outn sa g3p vss qfg_finger
 xr3p6 outn sa g3p vss qfg_finger
 xr3p7 outn sa g3p vss qfg_finger
-xg3p outn sa g3p vc rst_b rst vdd vss qfg_gate
+xca3p g3p outn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcb3p g3p sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xg3p g3p vc rst_b rst vdd vss qfg_gate
 
 * R3 feedback, crossed: outp to sb
 xr3n1 outp sb g3n vss qfg_finger
@@ -119,7 +139,9 @@ xr3n4 outp sb g3n vss qfg_finger
 xr3n5 outp sb g3n vss qfg_finger
 xr3n6 outp sb g3n vss qfg_finger
 xr3n7 outp sb g3n vss qfg_finger
-xg3n outp sb g3n vc rst_b rst vdd vss qfg_gate
+xca3n g3n outp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcb3n g3n sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xg3n g3n vc rst_b rst vdd vss qfg_gate
 
 * R4 coupling, v1p to sc
 xr4p1 v1p sc g4p vss qfg_finger
@@ -129,7 +151,9 @@ xr4p4 v1p sc g4p vss qfg_finger
 xr4p5 v1p sc g4p vss qfg_finger
 xr4p6 v1p sc g4p vss qfg_finger
 xr4p7 v1p sc g4p vss qfg_finger
-xg4p v1p sc g4p vc rst_b rst vdd vss qfg_gate
+xca4p g4p v1p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcb4p g4p sc sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xg4p g4p vc rst_b rst vdd vss qfg_gate
 
 * R4 coupling, v1n to sd
 xr4n1 v1n sd g4n vss qfg_finger
@@ -139,5 +163,7 @@ xr4n4 v1n sd g4n vss qfg_finger
 xr4n5 v1n sd g4n vss qfg_finger
 xr4n6 v1n sd g4n vss qfg_finger
 xr4n7 v1n sd g4n vss qfg_finger
-xg4n v1n sd g4n vc rst_b rst vdd vss qfg_gate
+xca4n g4n v1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcb4n g4n sd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xg4n g4n vc rst_b rst vdd vss qfg_gate
 .ends qfg_bank

@@ -117,3 +117,51 @@ hand on a patched copy). The gate's own channel capacitance, about 1.1 pF of the
 100 fF MIMs do, and the fully differential structure cancels the even order. So
 the fault is not planted. The two circuit faults are the inverted wake-up release
 (``wakeup``) and the reset switch tied to vdd (the model's reach).
+
+The kit's n+ diode on the gate
+------------------------------
+The opposite junction on each gate (see the design review, R15) was first the
+kit's pw2nd diode of 0.45 um square. Its model carries a series resistance of
+about 1 nOhm, which makes an internal node that ngspice solves badly: a DC sweep
+across it returned currents of up to 50 nA where the junction carries
+attoamps, and in the ``filter`` testbench every gate drifted about 2 mV after
+the release, so the response error at tt went from 0.065 to 0.35 dB. Netlisting
+the same diode with ``rs_int=0`` restored 0.065 dB, but an extracted netlist
+can't carry that. The junction is now the drain of an off nfet_01v8
+(W 0.84 / L 0.15, gate on vss) in an isolated p-well on vc, whose junction
+model has no such node. Its current is 0.84 to 0.96 times that of the gate's
+p+ junctions at 45 mV at every corner (``bank_junction``, Vc = 1.15 V).
+
+Distortion with fc at 40 kHz
+----------------------------
+The own row ``thd_40k`` gave -40.07 dBc at ff_cold against its -40 dBc limit
+(``thd`` with fset = 40k). HD3 dominated (-40.1 dBc, HD2 -103 dBc) and fell to
+-45.6 dBc at 80% and -61.9 dBc at half amplitude, so R1 was running into
+saturation at the peaks, not bending smoothly. With equal plates the gate
+follows about 0.45 of the swinging end, while a resistor whose other end is a
+virtual ground needs n/2, about 0.58, to cancel the quadratic term and to put
+the saturation margin equally on both peaks. A 22 um coupling plate on the
+signal end of R1 and R3 (7 um on the virtual-ground end) gives -48.8 dBc at
+ff_cold, and the 80 kHz ``thd`` row improved with it. The same plate on all
+eight gates gave -54.6 dBc, but see the next two entries.
+
+Feedthrough of the large plates
+-------------------------------
+The large plate couples the signal end through the gate and the channel into
+the virtual ground, a capacitor of a few hundred fF across each resistor. With
+22 um plates on all eight gates the 240 kHz point rose 0.4 dB and the response
+error at tt went from 0.07 to 0.40 dB (``filter``). Four MIMs of about 200 fF
+from the opposite signal of R1 and R3 into each virtual ground of OTA1 cancel it
+differentially, and the error at tt is 0.028 dB. With all eight gates
+neutralized the extra capacitance on the virtual grounds lowered the in-place
+unity-gain frequency at ss_hot to 3.73 MHz against the 4 MHz of the ``ugf`` row.
+
+Large plates on R2 and R4
+-------------------------
+With the 22 um plate on R2 and R4 too, ``wakeup`` failed at ff_cold: the output
+settled 1.02% above the operating point and stayed there. The release comes at
+7 us, while v1 is still moving, and the R2 and R4 gates store 0.58 of that move
+with opposite signs on the two halves. Together with OTA1's common-mode error
+this leaves a differential error on v1 that the leak only removes over seconds.
+R2 and R4 see a quarter of the output swing or less, so they keep equal 7 um
+plates, and the wake-up at ff_cold is 15.7 us again.
