@@ -5,9 +5,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv tables sim signoff test clean crossings blocks
+.PHONY: all venv tables layout plot sim signoff test clean crossings blocks
 
-all: tables
+all: tables layout
 
 venv: $(VENV)/done
 
@@ -21,6 +21,17 @@ tables: build/tables/gmid.csv
 
 build/tables/gmid.csv: tables/build.py tables/gmid.sp tables/delay.sp $(VENV)/done
 	$(PY) tables/build.py build/tables
+
+# drawn resistor bank, and its plot for the documents
+layout: build/gds/qfg_bank.gds
+
+build/gds/qfg_bank.gds: layout/qfg_bank.py $(VENV)/done
+	$(PY) layout/qfg_bank.py $@
+
+plot: doc/qfg_bank.png
+
+doc/qfg_bank.png: layout/plot.py build/gds/qfg_bank.gds
+	$(PY) layout/plot.py build/gds/qfg_bank.gds $@
 
 # the filter testbench at one corner, with its figures
 sim: tables

@@ -1,0 +1,394 @@
+"""Layout of qfg_bank: the triode resistor array, its coupling MIMs and the gate network."""
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# finger: three W 0.5 / L 15 strips side by side under one gate, joined in series
+# at their ends. One poly sheet over the three strips has a third of the field
+# edge that three separate gates would have, and that edge is most of the
+# gate's capacitance to the substrate.
+PITCH = 2.83
+WIDTH = 0.5
+STRIP = 0.77
+GATE = 15.0
+END = 0.29
+HEIGHT = 2 * END + GATE
+
+# rows of the terminal and gate buses
+TOP_TRACKS = (16.45, 17.45)
+BOTTOM_TRACKS = (-0.9, -1.9)
+GATE_BUSES = (1.2, 14.4)
+SUBSTRATE_STRIP = (-0.6, -0.3)
+
+# coupling MIMs, 7 x 7, over the row
+MIM = 7.0
+PLATE = MIM + 0.28
+PLATE_GAP = 1.3
+MIM_BOTTOM = (HEIGHT - MIM) / 2
+
+# lines of the gate network and its wells
+LINE = {"vdd": -3.0, "rst_b": -3.8, "rst": -4.6, "vc": -8.3}
+NWELL_TOP = -5.0
+DIFF_TOP = -6.2
+HEAD = (-5.96, -5.79)
+GATE_LINE = (-7.75, -7.58)
+DNWELL = (-13.63, -9.0)
+HOLE = (-12.6, -10.03)
+RING = (-14.66, 18.45)
+
+
+class Bank:
+    def __init__(self):
+        self.cell = gdstk.Cell("qfg_bank")
+
+    def rect(self, layer, x0, y0, x1, y1):
+        snap = lambda value: round(round(value / GRID) * GRID, 3)
+        layer, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer, datatype=datatype))
+
+    def label(self, layer, text, x, y):
+        number, purpose = TEXT[layer]
+        self.cell.add(gdstk.Label(text, (round(x, 3), round(y, 3)), layer=number, texttype=purpose))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    # contacts and vias, centred on (x, y)
+
+    def licon(self, x, y, li=True, vertical=True):
+        self.square("licon", x, y, 0.17)
+        if li:
+            dx, dy = (0, 0.08) if vertical else (0.08, 0)
+            self.rect("li", x - 0.085 - dx, y - 0.085 - dy, x + 0.085 + dx, y + 0.085 + dy)
+
+    def mcon(self, x, y):
+        self.square("mcon", x, y, 0.17)
+        self.rect("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+        self.rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.rect("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+        self.square("met2", x, y, 0.4)
+        self.square("met3", x, y, 0.5)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
+        self.square("met3", x, y, 0.5)
+        self.square("met4", x, y, 0.5)
+
+    def stack(self, x, y, li=True):
+        """Up to metal4, from li or from metal1."""
+        if li:
+            self.mcon(x, y)
+        self.via1(x, y)
+        self.via2(x, y)
+        self.via3(x, y)
+
+    def poly_contact(self, x, y):
+        self.rect("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        self.rect("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.licon(x, y)
+
+    def tap_strip(self, x0, y0, x1, y1, kind, pitch=0.6):
+        """A contacted tap, p+ ("psdm") or n+ ("nsdm"), with li over it."""
+        self.rect("tap", x0, y0, x1, y1)
+        self.rect(kind, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        self.rect("li", x0, y0, x1, y1)
+        horizontal = x1 - x0 > y1 - y0
+        length = (x1 - x0) if horizontal else (y1 - y0)
+        count = max(1, int((length - 0.34) / pitch) + 1)
+        start = ((length - (count - 1) * pitch) / 2)
+        for k in range(count):
+            if horizontal:
+                self.square("licon", x0 + start + k * pitch, (y0 + y1) / 2, 0.17)
+            else:
+                self.square("licon", (x0 + x1) / 2, y0 + start + k * pitch, 0.17)
+
+    # devices
+
+    def mos(self, x, y, width, length, head=None):
+        """Diffusion from (x, y), current along x, contacts at both ends; returns their centres."""
+        total = 2 * END + length
+        self.rect("diff", x, y, x + total, y + width)
+        gate = x + END
+        self.rect("poly", gate, y - 0.13, gate + length, y + width + 0.13)
+        middle = y + width / 2
+        ends = (x + 0.145, middle), (x + total - 0.145, middle)
+        for point in ends:
+            self.licon(*point)
+        if head is not None:
+            centre = gate + length / 2
+            low, high = (y + width, head) if head > y else (head, y)
+            self.rect("poly", centre - min(length, 0.33) / 2, low, centre + min(length, 0.33) / 2, high)
+            self.poly_contact(centre, head)
+        return ends, (gate + length / 2, head)
+
+    def finger(self, x, head=None, dummy=False):
+        """One finger from (x, 0); returns the centres of its end contacts a (top) and b (bottom)."""
+        strips = [x + k * STRIP for k in range(3)]
+        right = strips[-1] + WIDTH
+        for left in strips:
+            self.rect("diff", left, 0, left + WIDTH, HEIGHT)
+            for y in (END / 2, HEIGHT - END / 2):
+                self.licon(left + WIDTH / 2, y)
+        self.rect("poly", x - 0.13, END, right + 0.13, END + GATE)
+
+        # series links: bottoms of the first two strips, tops of the last two
+        bottom, top = END / 2, HEIGHT - END / 2
+        self.rect("li", strips[0] + 0.165, bottom - 0.085, strips[1] + 0.335, bottom + 0.085)
+        self.rect("li", strips[1] + 0.165, top - 0.085, strips[2] + 0.335, top + 0.085)
+
+        # gate contact beside the last strip
+        y = head if head is not None else HEIGHT / 2
+        self.rect("poly", right + 0.12, y - 0.165, right + 0.45, y + 0.165)
+        self.rect("npc", right + 0.1, y - 0.185, right + 0.47, y + 0.185)
+        self.licon(right + 0.285, y, vertical=False)
+        if dummy:
+            # every node of a dummy on vss, so that LVS drops its devices as shorted
+            for level in (bottom, top):
+                self.rect("li", strips[0] + 0.165, level - 0.085, right + 0.37, level + 0.085)
+            self.rect("li", right + 0.2, bottom - 0.085, right + 0.37, top + 0.085)
+            return None
+        self.mcon(right + 0.285, y)
+        return (strips[0] + WIDTH / 2, top), (strips[2] + WIDTH / 2, bottom)
+
+    def mim(self, x, y):
+        """Capacitor with its bottom plate from (x, y); returns the top plate's centre."""
+        self.rect("met3", x, y, x + PLATE, y + PLATE)
+        self.rect("capm", x + 0.14, y + 0.14, x + 0.14 + MIM, y + 0.14 + MIM)
+        centre = (x + PLATE / 2, y + PLATE / 2)
+        for k in range(-2, 3):
+            self.square("via3", centre[0] + 0.5 * k, centre[1], 0.2)
+        self.rect("met4", centre[0] - 1.2, centre[1] - 0.3, centre[0] + 1.2, centre[1] + 0.3)
+        return centre
+
+
+# the array, left to right: R1, R3, R2, R4
+GROUPS = [
+    ("1", 7, ("inp", "inn"), ("sa", "sb")),
+    ("3", 7, ("outn", "outp"), ("sa", "sb")),
+    ("2", 10, ("v1p", "v1n"), ("sa", "sb")),
+    ("4", 7, ("v1p", "v1n"), ("sc", "sd")),
+]
+
+
+def build(path):
+    bank = Bank()
+    slot = lambda index: index * PITCH
+
+    # finger row, a dummy at each end
+    bank.finger(slot(0), dummy=True)
+    index = 1
+    gates, top_segments, bottom_segments = [], [[], []], [[], []]
+    for number, fingers, top, bottom in GROUPS:
+        first = index
+        for k in range(2 * fingers):
+            side = k % 2
+            ends = bank.finger(slot(index), head=GATE_BUSES[side])
+            for (x, y), track in zip(ends, (TOP_TRACKS[side], BOTTOM_TRACKS[side])):
+                bank.mcon(x, y)
+                bank.rect("met1", x - 0.145, min(y, track), x + 0.145, max(y, track))
+                bank.via1(x, track)
+            index += 1
+        start, end = slot(first), slot(index)
+        for side in range(2):
+            bank.rect("met1", start + 2.0, GATE_BUSES[side] - 0.145, end - 0.2, GATE_BUSES[side] + 0.145)
+            top_segments[side].append((top[side], start, end - 0.5))
+            bottom_segments[side].append((bottom[side], start + 1.5, end))
+
+        # two MIMs a gate, a (top terminal) and b (bottom terminal) side by side
+        pair = 2 * PLATE + PLATE_GAP
+        margin = (end - start - 2 * pair - PLATE_GAP) / 2
+        for side, left in enumerate((start + margin, end - margin - pair)):
+            gates.append((f"g{number}{'pn'[side]}", side, left))
+    last = index
+    bank.finger(slot(last), dummy=True)
+    bank.rect("nsdm", slot(0) - 0.2, -0.125, slot(last) + 2.7, HEIGHT + 0.125)
+    left, right = slot(0) - 0.9, slot(last) + PITCH
+
+    # substrate strip under the row, for the latch-up rule at the strips' lower ends
+    bank.tap_strip(left + 0.5, SUBSTRATE_STRIP[0], right, SUBSTRATE_STRIP[1], "psdm")
+
+    # terminal buses, merged where neighbouring groups share a net
+    for segments, tracks in ((top_segments, TOP_TRACKS), (bottom_segments, BOTTOM_TRACKS)):
+        for side in range(2):
+            merged = []
+            for name, start, end in segments[side]:
+                if merged and merged[-1][0] == name:
+                    merged[-1][2] = end
+                else:
+                    merged.append([name, start, end])
+            for name, start, end in merged:
+                y = tracks[side]
+                bank.rect("met2", start, y - 0.2, end, y + 0.2)
+                bank.label("met2", name, (start + end) / 2, y)
+
+    # coupling MIMs, their plates out to the buses, the gate straps
+    straps = []
+    for name, side, x in gates:
+        top = bank.mim(x, MIM_BOTTOM - 0.14)
+        bottom = bank.mim(x + PLATE + PLATE_GAP, MIM_BOTTOM - 0.14)
+        bank.rect("met3", x, MIM_BOTTOM + MIM, x + PLATE, TOP_TRACKS[1] + 0.4)
+        bank.rect("met3", x + PLATE + PLATE_GAP, BOTTOM_TRACKS[1] - 0.4, x + 2 * PLATE + PLATE_GAP, MIM_BOTTOM)
+        for k in (1, 3, 5):
+            bank.via2(x + k * PLATE / 6, TOP_TRACKS[side])
+            bank.via2(x + PLATE + PLATE_GAP + k * PLATE / 6, BOTTOM_TRACKS[side])
+        centre = x + PLATE + PLATE_GAP / 2
+        bank.rect("met4", top[0], top[1] - 0.3, bottom[0], top[1] + 0.3)
+        bank.stack(centre, GATE_BUSES[side], li=False)
+        bank.rect("met4", centre - 0.3, GATE_LINE[0] - 0.2, centre + 0.3, max(top[1], GATE_BUSES[side]) + 0.3)
+        bank.label("met4", name, centre, GATE_BUSES[side])
+        straps.append(centre)
+
+    # gate network: leak, reset, compensation and opposite junction of each gate
+    holes = [gate_cell(bank, centre) for centre in straps]
+    cells = (straps[0] - 4.285, straps[-1] - 4.285)
+    hole = (min(low for low, _ in holes) - 0.34, max(high for _, high in holes) + 0.34)
+    well = (min(cells[0] - 0.98, hole[0] - 1.43), max(cells[1] + 5.06, hole[1] + 1.43))
+    inverter = max(hole[1] + 1.03 + 4.5, well[1] + 1.27) + 0.98
+
+    # lines of the gate network
+    ends = {"vdd": inverter + 0.4, "rst_b": inverter + 0.8, "rst": inverter + 1.2, "vc": cells[1] + 5.0}
+    for name, y in LINE.items():
+        bank.rect("met2", cells[0] - 0.9, y - 0.2, ends[name], y + 0.2)
+        bank.label("met2", name, cells[0] - 0.5, y)
+
+    # wells of the gate network
+    bank.rect("dnwell", hole[0] - 1.03, DNWELL[0], hole[1] + 1.03, DNWELL[1])
+    bank.rect("nwell", well[0], DNWELL[0] - 0.4, well[1], HOLE[0])
+    bank.rect("nwell", well[0], HOLE[1], well[1], NWELL_TOP)
+    bank.rect("nwell", well[0], HOLE[0], hole[0], HOLE[1])
+    bank.rect("nwell", hole[1], HOLE[0], well[1], HOLE[1])
+    bank.tap_strip(hole[0] + 0.13, HOLE[1] - 0.63, hole[1] - 0.13, HOLE[1] - 0.13, "psdm")
+
+    inverter_cell(bank, inverter)
+
+    # substrate ring, and the dummies tied to it
+    ring(bank, left, RING[0], right + 0.5, RING[1] + 0.5)
+    for level in (END / 2, HEIGHT - END / 2):
+        bank.rect("li", left + 0.5, level - 0.085, slot(0) + 0.165, level + 0.085)
+        bank.rect("li", slot(last) + 2.4, level - 0.085, right, level + 0.085)
+
+    library = gdstk.Library("qfg_bank", unit=1e-6, precision=1e-9)
+    library.add(bank.cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    return bank.cell
+
+
+def ring(bank, x0, y0, x1, y1):
+    """p+ ring on vss, 0.5 wide, contacted to li and metal1 all round."""
+    for box in ((x0, y0, x0 + 0.5, y1), (x1 - 0.5, y0, x1, y1), (x0, y0, x1, y0 + 0.5), (x0, y1 - 0.5, x1, y1)):
+        bank.rect("tap", *box)
+        bank.rect("psdm", box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+        bank.rect("li", *box)
+        bank.rect("met1", *box)
+
+    # contacts about 0.6 apart along each side, a corner's only once
+    points = set()
+    for (low, high), across, horizontal in (((x0, x1), (y0, y1), True), ((y0, y1), (x0, x1), False)):
+        low, high = low + 0.25, high - 0.25
+        count = int((high - low) / 0.6)
+        for k in range(count + 1):
+            along = round(low + k * (high - low) / count, 3)
+            for side in (across[0] + 0.25, across[1] - 0.25):
+                points.add((along, round(side, 3)) if horizontal else (round(side, 3), along))
+    for point in sorted(points):
+        bank.square("licon", *point, 0.17)
+        bank.square("mcon", *point, 0.17)
+    bank.label("met1", "vss", x0 + 0.25, (y0 + y1) / 2)
+
+
+def gate_cell(bank, strap):
+    """The devices on one gate, their g stack under the strap; returns the span of its opposite junction."""
+    x = strap - 4.285
+
+    # n+ tap of the vc well, tied to the leak's source
+    bank.tap_strip(x - 0.8, -6.66, x - 0.3, -6.16, "nsdm")
+    bank.rect("li", x - 0.635, -6.495, x + 0.23, -6.325)
+
+    # leak, reset and compensation pfets
+    leak, leak_head = bank.mos(x, DIFF_TOP - 0.42, 0.42, 0.15, head=sum(HEAD) / 2)
+    reset, reset_head = bank.mos(x + 1.2, DIFF_TOP - 1.0, 1.0, 1.0, head=sum(HEAD) / 2)
+    compensation, compensation_head = bank.mos(x + 3.3, DIFF_TOP - 0.7, 0.7, 1.0, head=sum(HEAD) / 2)
+    bank.rect("psdm", x - 0.125, DIFF_TOP - 1.125, x + 5.005, DIFF_TOP + 0.125)
+    bank.rect("lvtn", x + 1.1, DIFF_TOP - 1.4, x + 5.0, HEAD[1] + 0.24)
+
+    # gates to their lines
+    for (hx, hy), line in ((leak_head, "vdd"), (reset_head, "rst_b"), (compensation_head, "rst")):
+        bank.mcon(hx, hy)
+        bank.rect("met1", hx - 0.115, hy, hx + 0.115, LINE[line])
+        bank.via1(hx, LINE[line])
+
+    # g: drains and the compensation device to the gate line in li
+    bank.rect("li", leak[1][0] - 0.085, GATE_LINE[0], x + 4.82, GATE_LINE[1])
+    for px, py in (leak[1], reset[0], compensation[0], compensation[1]):
+        bank.rect("li", px - 0.085, GATE_LINE[0], px + 0.085, py)
+
+    # vc: sources down to their line
+    for px, py in (leak[0], reset[1]):
+        bank.mcon(px, py)
+        bank.rect("met1", px - 0.115, LINE["vc"], px + 0.115, py)
+        bank.via1(px, LINE["vc"])
+
+    # stack up to the strap
+    bank.stack(strap, sum(GATE_LINE) / 2)
+
+    # opposite junction in the isolated p-well, its drain under the stack
+    left = strap - 0.585
+    ends, head = bank.mos(left, -11.77, 0.84, 0.15, head=-12.065)
+    source, drain = ends
+    bank.rect("nsdm", left - 0.125, -11.895, left + 0.855, HOLE[1] - 0.77)
+    bank.rect("li", source[0] - 0.085, source[1], source[0] + 0.085, HOLE[1] - 0.13)
+    bank.mcon(source[0], source[1])
+    bank.rect("met1", source[0] - 0.115, source[1], source[0] + 0.115, LINE["vc"])
+    bank.via1(source[0], LINE["vc"])
+    bank.mcon(drain[0], drain[1])
+    bank.rect("met1", drain[0] - 0.115, drain[1], drain[0] + 0.115, sum(GATE_LINE) / 2)
+    bank.rect("li", head[0] - 0.085, RING[0] + 0.25, head[0] + 0.085, head[1])
+    return left, left + 0.73
+
+
+def inverter_cell(bank, x):
+    """rst from rst_b; the pfet sits in its own well on vdd."""
+    pfet, head = bank.mos(x, DIFF_TOP - 1.0, 1.0, 0.5, head=sum(HEAD) / 2)
+    nfet, _ = bank.mos(x, -8.44, 0.5, 0.5)
+    bank.rect("poly", x + END, -8.44, x + END + 0.5, DIFF_TOP - 1.0)
+    bank.rect("nwell", x - 0.98, -7.5, x + 1.26, -5.5)
+    bank.rect("psdm", x - 0.125, DIFF_TOP - 1.125, x + 1.205, DIFF_TOP + 0.125)
+    bank.rect("nsdm", x - 0.125, -8.565, x + 1.205, -7.815)
+
+    # n+ tap on vdd, tied to the source
+    bank.tap_strip(x - 0.8, -6.95, x - 0.3, -6.45, "nsdm")
+    bank.rect("li", x - 0.635, pfet[0][1] - 0.085, pfet[0][0], pfet[0][1] + 0.085)
+
+    # rst_b in, rst out, vdd
+    for (px, py), line in ((head, "rst_b"), (pfet[1], "rst"), (pfet[0], "vdd")):
+        bank.mcon(px, py)
+        bank.rect("met1", px - 0.115, py, px + 0.115, LINE[line])
+        bank.via1(px, LINE[line])
+    bank.rect("li", pfet[1][0] - 0.085, nfet[1][1], pfet[1][0] + 0.085, pfet[1][1])
+
+    # source to the ring
+    bank.rect("li", nfet[0][0] - 0.085, RING[0] + 0.25, nfet[0][0] + 0.085, nfet[0][1])
+
+
+if __name__ == "__main__":
+    build(Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/qfg_bank.gds"))
