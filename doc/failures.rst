@@ -117,3 +117,31 @@ hand on a patched copy). The gate's own channel capacitance, about 1.1 pF of the
 100 fF MIMs do, and the fully differential structure cancels the even order. So
 the fault is not planted. The two circuit faults are the inverted wake-up release
 (``wakeup``) and the reset switch tied to vdd (the model's reach).
+
+Gate capacitance of the first drawn bank
+----------------------------------------
+The first layout stacked the three L 15 segments of a finger in a column, 46.7 um
+tall, each under its own poly gate. Every gate then had two 15 um poly edges over
+field oxide, and Magic's extraction put 38 fF from each R1 gate to vss and 33 fF
+between the p and n gates of R1, which sit next to each other finger by finger.
+The coupling factor of the gates fell from 0.980 to 0.952 at tt and to 0.945 at
+ss_cold, below the limit of 0.953 (``bank`` testbench in ``signoff/qfg_bank.toml``,
+extracted against ``--schematic``). Covering the gates with li of their own net
+made it worse (41 fF to vss), since the extraction does not shield a poly edge
+with li and adds the li's own edge. The fingers are now folded: the three strips
+lie side by side under one poly sheet, which has a third of the field edge. Each
+R1 gate has 20 fF to vss and 8.8 fF to its partner, and the coupling factor is
+0.964 at tt and 0.957 at ss_cold. The row is now one 181 um row, 34 um tall with
+the gate network, in place of a 90 x 64 um block.
+
+Slips in the first DRC runs
+---------------------------
+The first runs of the drawn bank found the n-well of the gate network overlapping
+the substrate ring on the left, after the opposite-junction nfets had been moved
+left to make room for the inverter's own well, and the source via of each such
+nfet 0.15 um from the leak's source via on the vc line. Magic also flagged the
+ring's p-tap contacts where the n-well covered them. The nfets are now under their
+gate stacks, and the inverter is placed from the deep n-well's edge (4.5 um) and
+the vc n-well's edge (1.27 um). Where the substrate strip under the row met the
+ring, two contacts overlapped into one non-rectangular shape, so the strip now
+stops at the ring's inner edge.
