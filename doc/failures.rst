@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing cleqf, with its cause and the fix.
-All are schematic simulations. Where a figure names a testbench, it comes from that
+All but the last two are schematic simulations, and those two come from the
+extracted layout of the bank. Where a figure names a testbench, it comes from that
 testbench in ``benches/`` or ``benches/blocks/``. The other figures (gate voltages
 at the release, node voltages during the start-up) come from short probe decks run
 by hand at the corner named, which are not kept in the project.
@@ -125,14 +126,14 @@ tall, each under its own poly gate. Every gate then had two 15 um poly edges ove
 field oxide, and Magic's extraction put 38 fF from each R1 gate to vss and 33 fF
 between the p and n gates of R1, which sit next to each other finger by finger.
 The coupling factor of the gates fell from 0.980 to 0.952 at tt and to 0.945 at
-ss_cold, below the limit of 0.953 (``bank`` testbench in ``signoff/qfg_bank.toml``,
-extracted against ``--schematic``). Covering the gates with li of their own net
+ss_cold, below the limit of 0.953 (``bank`` testbench of ``signoff/qfg_bank.toml``
+on the extracted bank, and with ``--schematic``). Covering the gates with li of their own net
 made it worse (41 fF to vss), since the extraction does not shield a poly edge
 with li and adds the li's own edge. The fingers are now folded: the three strips
 lie side by side under one poly sheet, which has a third of the field edge. Each
 R1 gate has 20 fF to vss and 8.8 fF to its partner, and the coupling factor is
-0.964 at tt and 0.957 at ss_cold. The row is now one 181 um row, 34 um tall with
-the gate network, in place of a 90 x 64 um block.
+0.964 at tt and 0.957 at ss_cold. The bank is now one row, 182.8 x 33.9 um with
+the gate network, in place of a block of about 90 x 64 um.
 
 Slips in the first DRC runs
 ---------------------------
