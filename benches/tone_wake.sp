@@ -1,0 +1,79 @@
+cleqf distortion of a full-scale 10 kHz tone present through the wake-up, fc at 40 kHz
+.include cells/cleqf.spice
+.param vcm=0.35 vcv=1.2 swing=100m
+.options reltol=1e-4
+
+* tone from the start, so the gates are released under it
+vinp sip 0 dc {vcm} ac 0.5 sin({vcm} {swing} 10k)
+vinn sin 0 dc {vcm} ac -0.5 sin({vcm} {-swing} 10k)
+
+* awake for DC and AC, asleep at the start of the transient
+vpd spd 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+.include benches/drive.inc
+xdut inp inn outp outn vc pd ibias vdd 0 cleqf
+
+.control
+set num_threads=1
+save outp outn vdd vc xdut.xcore.xbank.g1p xdut.xcore.xbank.g1n xdut.xcore.xbank.g2p xdut.xcore.xbank.g3p xdut.xcore.xbank.g4p
+
+* Vc for fc = 40 kHz, bisection on the awake AC response
+set target = 40e3
+set lo = 0.8
+op
+let supply = v(vdd)
+set hi = "$&supply"
+repeat 14
+  let middle = ($lo + $hi) / 2
+  set vtune = "$&middle"
+  alter vvc dc = $vtune
+  ac dec 40 1k 1meg
+  let response = db(v(outp) - v(outn))
+  meas ac g0 find response at=1k
+  let level = g0 - 3.0103
+  meas ac fc when response=$&level fall=1
+  if fc < $target
+    set lo = "$vtune"
+  else
+    set hi = "$vtune"
+  end
+  set fcfound = "$&fc"
+  destroy
+end
+let miss = abs($fcfound / $target - 1)
+if miss > 0.005
+  echo "error: fc search ended at $fcfound Hz"
+  quit 1
+end
+echo "vc_tuned_v = $vtune"
+
+* wake under the tone, then one whole period once the output has settled
+tran 10n 150u 50u 10n
+
+* gate errors stored at the release, the gates' mean over the period
+foreach gate g1p g1n g2p g3p g4p
+  let offset = v(xdut.xcore.xbank.$gate) - v(vc)
+  meas tran stored avg offset from=50u to=150u
+  let stored_mv = stored * 1000
+  echo "stored_mv_$gate = $&stored_mv"
+end
+
+linearize v(outp) v(outn)
+let n = length(time) - 2
+let vo = v(outp)[0,n] - v(outn)[0,n]
+let t = time[0,n]
+let w = 2 * pi * 10e3 * t
+let fundamental = mean(vo * cos(w))^2 + mean(vo * sin(w))^2
+let second = mean(vo * cos(2 * w))^2 + mean(vo * sin(2 * w))^2
+let harmonics = 0
+foreach k 2 3 4 5
+  let h = mean(vo * cos($k * w))^2 + mean(vo * sin($k * w))^2
+  let harmonics = harmonics + h
+end
+let hd2 = 10 * log10(second / fundamental)
+let thd = 10 * log10(harmonics / fundamental)
+let amplitude = 2000 * sqrt(fundamental)
+echo "tone_amplitude_mv = $&amplitude"
+echo "tone_hd2_dbc = $&hd2"
+echo "tone_thd_dbc = $&thd"
+.endc
+.end
