@@ -12,7 +12,7 @@ xdut inp inn outp outn vc pd ibias vdd 0 cleqf
 
 .control
 set num_threads=1
-save outp outn vdd vc xdut.xcore.rst_b xdut.xcore.xbank.g1p xdut.xcore.xbank.g1n xdut.xcore.xbank.g2p xdut.xcore.xbank.g2n xdut.xcore.xbank.g3p xdut.xcore.xbank.g3n xdut.xcore.xbank.g4p xdut.xcore.xbank.g4n
+save outp outn vdd vc xdut.xcore.rst_b xdut.xcore.tap_in xdut.xcore.xbank.g1p xdut.xcore.xbank.g1n xdut.xcore.xbank.g2p xdut.xcore.xbank.g2n xdut.xcore.xbank.g3p xdut.xcore.xbank.g3n xdut.xcore.xbank.g4p xdut.xcore.xbank.g4n
 
 * Vc for fc = 80 kHz, bisection on the awake AC response
 set target = 80e3
@@ -66,6 +66,11 @@ end
 meas tran release when v(xdut.xcore.rst_b)=$&half rise=1
 let release_us = (release - 2u) * 1e6
 echo "release_us = $&release_us"
+
+* R1 back on the pins once every reset switch is open
+meas tran pins_back when v(xdut.xcore.tap_in)=$&half rise=1
+let pins_after_ns = (pins_back - release) * 1e9
+echo "pins_after_ns = $&pins_after_ns"
 
 * each gate against Vc, 20 us after the release
 let probe_time = release + 20u

@@ -1,6 +1,6 @@
 * cleqf wake: power-down buffers and reset release timer
 
-.subckt wake pd bias_ok itim rst_b pdi pd_b vdd vss
+.subckt wake pd bias_ok itim rst_b tap_in tap_mid pdi pd_b vdd vss
 
 * pd input
 * The lvt pfet balances the nfet near mid-supply (0.46 to 0.49 vdd over the
@@ -61,5 +61,25 @@ xr1n rst_b pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xr2n rst_b sch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr1p nr pdi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr2p rst_b sch nr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* delayed release
+* R1 returns to the pins only once every reset switch is off. At high Vc the
+* lvt pfet opens late in the rst_b edge, so a W 0.42 / L 15 nfet drains a
+* 0.8 pF MIM for 180 to 550 ns (ctl_wake). A poly RC was tried first, but the
+* voltage coefficient in the kit's xhigh_po model made operating points fail.
+xd1n drb rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1p drb rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdc drb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xd2n dly drb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd2p dly drb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* R1 held at the midpoint, nor of pdi and dly
+* In power-down R1 stays on the pins, as the OTAs' outputs float.
+xh1n tap_mid pdi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xh2n tap_mid dly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xh1p hn pdi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh2p tap_mid dly hn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtin tap_in tap_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtip tap_in tap_mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends wake

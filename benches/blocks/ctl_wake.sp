@@ -22,7 +22,7 @@ bib vdd_ref ibias i = {1u} * min(max(1 - v(spd) / {vdd}, 0), 1)
 rib vdd_ref ibias 100meg
 
 xb ibias pdi pd_b ib1 ib2 itimb bias_ok vdd 0 bias
-xw pd bias_ok itim rst_b pdi pd_b vdd 0 wake
+xw pd bias_ok itim rst_b tap_in tap_mid pdi pd_b vdd 0 wake
 vit itim itimb 0
 
 * OTA diode loads
@@ -33,6 +33,8 @@ vi2 vdd_load l2 0
 
 * wiring and gate loads in the macro
 crst rst_b 0 100f
+ctin tap_in 0 100f
+ctmid tap_mid 0 100f
 cpdi pdi 0 100f
 cpdb pd_b 0 100f
 cib1 ib1 0 50f
@@ -41,7 +43,7 @@ cok bias_ok 0 20f
 
 .control
 set num_threads=1
-save v(spd) v(pd) v(rst_b) v(bias_ok) v(xw.tcap) i(vsup) i(vi1) i(vi2) i(vit)
+save v(spd) v(pd) v(rst_b) v(tap_in) v(tap_mid) v(bias_ok) v(xw.tcap) i(vsup) i(vi1) i(vi2) i(vit)
 * Cap the step at 20 ns. At the default 1 us step i(vit) reads far off the
 * current that drains the timer capacitor.
 tran 5n 50u 0 20n
@@ -79,6 +81,15 @@ let trip_v = vtrip
 let slope_v_us = vs1 - vs2
 echo "trip_v = $&trip_v"
 echo "slope_v_us = $&slope_v_us"
+
+* R1 back on the pins after the first release
+* Only once the tail has passed, so that every reset switch is open.
+meas tran tpins when v(tap_in)=vh rise=1
+meas tran tmid_end when v(tap_mid)=vh fall=1
+let pins_after_ns = (tpins - trel) * 1e9
+let pins_gap_ns = (tpins - tmid_end) * 1e9
+echo "pins_after_ns = $&pins_after_ns"
+echo "pins_gap_ns = $&pins_gap_ns"
 
 * pd rises: rst_b at once, then power-down current
 meas tran tpdr when v(pd)=vh rise=1
@@ -119,10 +130,30 @@ let falls = floor(mean(step lt 0) * (n - 1) + 0.5)
 echo "rst_rises = $&rises"
 echo "rst_falls = $&falls"
 
+* R1 held once for each fall of pd, never in power-down past the edge
+let held = v(tap_mid) gt vh
+let hstep = held[1,n-1] - held[0,n-2]
+let hold_rises = floor(mean(hstep gt 0) * (n - 1) + 0.5)
+echo "hold_rises = $&hold_rises"
+meas tran mid_pd1 max v(tap_mid) from=12.1u to=22u
+meas tran mid_pd2 max v(tap_mid) from=35.1u to=36u
+meas tran mid_pd3 max v(tap_mid) from=38.1u to=39u
+let held_pd_mv = vecmax(vecmax(mid_pd1, mid_pd2), mid_pd3) * 1e3
+echo "held_pd_mv = $&held_pd_mv"
+
 if trel3 < 39u
   set fail = 1
 end
 if rises ne 3
+  set fail = 1
+end
+if hold_rises ne 4
+  set fail = 1
+end
+if held_pd_mv > 100
+  set fail = 1
+end
+if pins_after_ns <= 0
   set fail = 1
 end
 if $fail = 1
