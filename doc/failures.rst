@@ -117,3 +117,62 @@ hand on a patched copy). The gate's own channel capacitance, about 1.1 pF of the
 100 fF MIMs do, and the fully differential structure cancels the even order. So
 the fault is not planted. The two circuit faults are the inverted wake-up release
 (``wakeup``) and the reset switch tied to vdd (the model's reach).
+
+R1 fed from the outputs around the release
+------------------------------------------
+Our first cure for a signal present at the wake-up switched each R1 from its pin
+to the output of the same polarity for about 1 us around the release, set by a
+second trip level on the timer capacitor. At DC the output equals the input, and a
+300 kHz blocker reaches the output at about 0.07 of its amplitude. The blocker case
+improved from -41.6 to -51.4 dBc at ff_cold (``blocker``, worst of eight phases, on
+the previous design and on that version). The wake-up with 100 mV of DC input
+failed, however: at ff_cold and ff_hot the output stayed 1.10 mV from its settled
+value, outside the 1% band, for the leak's time constant (``wake``, reported as
+43 us). With that input OTA2's output common mode sits 1.2 mV (ff_cold) and 4.4 mV
+(ff_hot) under the input's (probe decks, operating point), and both R1 gates stored
+half of it, which moves the gain at the small overdrive of the fast corners. The
+tone case also got worse at tt, HD2 from -61.0 to -57.4 dBc (``tone_wake``),
+because R2 to R4 still stored the tone. The cure can come back once OTA2's output
+common mode follows the input's to a few tenths of a millivolt. We built the hold
+at the midpoint instead.
+
+Midpoint held too weakly
+------------------------
+While the gates are held, R1's ends are joined and tied to each pin through a poly
+resistor, and that join is also the CMFB reference of both OTAs. With 250 kOhm per
+side the join recovered slowly from the OTA start-up: at the release the virtual
+grounds and the join sat 1.1 and 1.0 mV under their values 2 us later (probe at
+tt), and the R1 and R3 gates stored about -3 mV (``tone_wake`` at tt). The response error at tt rose from 0.065 to 0.21 dB,
+and the retune error at ff_hot from 0.83% to 1.83% (``filter``, ``retune``). With
+50 kOhm per side the response error is 0.060 dB at tt and the retune error 0.41% at
+ff_hot. The pins then see 100 kOhm between them during the reset.
+
+Delay after the release
+-----------------------
+The delay from rst_b to the return of R1 to the pins was first a 1.4 MOhm
+xhigh_po resistor into a MIM. The voltage coefficient in the kit's model of that
+resistor overflowed in Newton iterations ("out of range for ^" in ``tone_wake`` at
+ss_cold), and the fc search of ``retune`` at ff_cold ended at 169 kHz on an
+operating point that had gone wrong. Both cleared once the resistor was gone. A
+W 0.42 / L 20 nfet draining the MIM then stopped the transient of ``ctl_wake`` at
+ss_cold and ss_hot (timestep too small). L 15 gives 180 to 550 ns over the corners.
+
+Wake-up from rest
+-----------------
+The filter now starts from rest when R1 returns to the pins, so the wake-up is the
+release plus the settling of an 80 kHz Butterworth to a step (about 13 us to 1%).
+The ``wake`` testbench gives 20.5 us at ff_cold to 22.0 us at ff_hot, against 15.4
+to 15.7 us before, and the 16 us stretch is missed at every corner. We took that
+for the blocker and tone cases (``blocker_wake_thd`` -52.1 dBc at ff_cold,
+``tone_wake`` -68.6 dBc at ss_cold). A DC input applied after the release moves
+the gates by only 0.91 of its change, so the output stays off its long-term value
+until the leak has recovered: 0.33 mV at tt and 0.86 mV at ff_hot against a band of
+0.97 mV (``wake``). At the crossing ff, 1.45 V, 85 C it is 1.30 mV, and the wake-up
+does not finish within the run (``wake`` in ``crossings/crossings.toml``).
+
+No planted fault for the hold
+-----------------------------
+A fault that leaves R1 on the pins through the reset is the previous design, which
+meets both new rows: -41.6 dBc at ff_cold over eight blocker phases and a tone HD2
+of -61.0 dBc at tt and -70.2 dBc at ss_cold (``blocker``, ``tone_wake``). No short
+testbench catches it, so it is not planted.

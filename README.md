@@ -71,7 +71,7 @@ table in `doc/design_review.rst`.
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.45 to 1.65 V | one supply |
-| inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. |
+| inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. From pd falling until 0.2 to 0.6 us after the gates are released, R1 is cut from the pins and held at their common mode (the pins see 100 kOhm between them), so a tone or blocker present at the wake-up leaves no error on the gates, and the filter then settles to the input as to a step. |
 | outp, outn | output | common mode equal to the input's | drives 2 pF per side, no resistive load |
 | vc | input | 0.8 V to vdd | tuning voltage, from a DAC of up to 10 kOhm, valid before pd falls, draws leakage only |
 | pd | input | CMOS, active high | power-down, held high while vdd ramps, wake-up runs on its falling edge |
@@ -85,7 +85,7 @@ a new Vc at once.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file: `qfg_bank`, `ota`, `bias`, `wake`, and the top `cleqf` |
+| cells/ | one block a file: `qfg_bank`, `ota`, `bias`, `wake`, `insel`, and the top `cleqf` |
 | benches/ | ngspice testbenches of the whole macro, and block testbenches in `benches/blocks/` |
 | model/ | the numpy and scipy model of fc(Vc), with parameters from block simulations, and its command testbench |
 | tables/ | gm/ID and inverter delay decks, and `build.py`, which builds the tables from the kit's models |
