@@ -28,16 +28,32 @@ END = 0.29
 HEIGHT = 2 * END + GATE
 
 # rows of the terminal and gate buses
+# R2 and R4 take their signal end from the upper pair of tracks, which runs on
+# over R3, so that both reach v1p and v1n without a jumper.
 TOP_TRACKS = (16.45, 17.45)
+V1_TRACKS = (18.45, 19.45)
 BOTTOM_TRACKS = (-0.9, -1.9)
 GATE_BUSES = (1.2, 14.4)
 SUBSTRATE_STRIP = (-0.6, -0.3)
 
-# coupling MIMs, 7 x 7, over the row
-MIM = 7.0
-PLATE = MIM + 0.28
+# coupling MIMs over the row
+# A via2 may not touch a capm, so every plate reaches its track outside its
+# capm. The 22 um plates hang down over the lines of the gate network instead
+# of up past the tracks, which keeps the bank's height.
+SMALL = 7.0
+LARGE = 22.0
+ENCLOSURE = 0.14
+LOWER_CAPM = -0.6
+UPPER_CAPM = 11.2
+LARGE_CAPM = 16.2 - LARGE
+
+# spaces between plates across the row
+# A strap's via stack is unrelated metal3 and must keep 1.34 um from every
+# capm, so a strap takes a wider space than two plates side by side.
 PLATE_GAP = 1.3
-MIM_BOTTOM = (HEIGHT - MIM) / 2
+STRAP_GAP = 3.0
+STRAP_TOP = 15.0
+ROW_START = -0.7
 
 # lines of the gate network and its wells
 LINE = {"vdd": -3.0, "rst_b": -3.8, "rst": -4.6, "vc": -8.3}
@@ -47,7 +63,7 @@ HEAD = (-5.96, -5.79)
 GATE_LINE = (-7.75, -7.58)
 DNWELL = (-13.63, -9.0)
 HOLE = (-12.6, -10.03)
-RING = (-14.66, 18.45)
+RING = (-14.66, 20.45)
 
 
 class Bank:
@@ -169,40 +185,58 @@ class Bank:
         self.mcon(right + 0.285, y)
         return (strips[0] + WIDTH / 2, top), (strips[2] + WIDTH / 2, bottom)
 
-    def mim(self, x, y):
-        """Capacitor with its bottom plate from (x, y); returns the top plate's centre."""
-        self.rect("met3", x, y, x + PLATE, y + PLATE)
-        self.rect("capm", x + 0.14, y + 0.14, x + 0.14 + MIM, y + 0.14 + MIM)
-        centre = (x + PLATE / 2, y + PLATE / 2)
+    def mim(self, x, y, size, low, high):
+        """Capacitor with its capm from (x, y), the bottom plate stretched from low to high; returns the top plate's centre."""
+        self.rect("met3", x - ENCLOSURE, min(low, y - ENCLOSURE), x + size + ENCLOSURE, max(high, y + size + ENCLOSURE))
+        self.rect("capm", x, y, x + size, y + size)
+        centre = (x + size / 2, y + size / 2)
         for k in range(-2, 3):
             self.square("via3", centre[0] + 0.5 * k, centre[1], 0.2)
         self.rect("met4", centre[0] - 1.2, centre[1] - 0.3, centre[0] + 1.2, centre[1] + 0.3)
         return centre
 
 
-# the array, left to right: R1, R3, R2, R4
+# the array, left to right: R1, R2, R3, R4, with the nets of the signal end a
+# (top) and of the virtual-ground end b (bottom) of each half
 GROUPS = [
     ("1", 7, ("inp", "inn"), ("sa", "sb")),
-    ("3", 7, ("outn", "outp"), ("sa", "sb")),
     ("2", 10, ("v1p", "v1n"), ("sa", "sb")),
+    ("3", 7, ("outn", "outp"), ("sa", "sb")),
     ("4", 7, ("v1p", "v1n"), ("sc", "sd")),
 ]
+LARGE_PLATES = ("1", "3")
+
+# plates and straps across the row
+# Each half of R1 and R3 has its 22 um plate on a and a 7 um plate on b, and
+# each half of R2 and R4 a column of two 7 um plates, a above b. The p and n
+# halves of every resistor are mirrored about its plates' middle, and every
+# strap lands on its own gate bus.
+PLAN = [
+    ("large", "1p"), ("strap", "1p"), ("lower", "1p"), ("gap",), ("lower", "1n"), ("strap", "1n"), ("large", "1n"),
+    ("strap", "2p"), ("column", "2p"), ("gap",), ("column", "2n"), ("strap", "2n"),
+    ("large", "3p"), ("strap", "3p"), ("lower", "3p"), ("gap",), ("lower", "3n"), ("strap", "3n"), ("large", "3n"),
+    ("strap", "4p"), ("column", "4p"), ("gap",), ("column", "4n"), ("strap", "4n"),
+]
+WIDTH_OF = {"large": LARGE + 2 * ENCLOSURE, "lower": SMALL + 2 * ENCLOSURE, "column": SMALL + 2 * ENCLOSURE,
+            "strap": STRAP_GAP, "gap": PLATE_GAP}
 
 
 def build(path):
     bank = Bank()
     slot = lambda index: index * PITCH
+    nets = {number: (top, bottom) for number, _, top, bottom in GROUPS}
 
     # finger row, a dummy at each end
     bank.finger(slot(0), dummy=True)
     index = 1
-    gates, top_segments, bottom_segments = [], [[], []], [[], []]
+    buses, top_segments, bottom_segments = {}, [], []
     for number, fingers, top, bottom in GROUPS:
+        tracks = V1_TRACKS if number not in LARGE_PLATES else TOP_TRACKS
         first = index
         for k in range(2 * fingers):
             side = k % 2
             ends = bank.finger(slot(index), head=GATE_BUSES[side])
-            for (x, y), track in zip(ends, (TOP_TRACKS[side], BOTTOM_TRACKS[side])):
+            for (x, y), track in zip(ends, (tracks[side], BOTTOM_TRACKS[side])):
                 bank.mcon(x, y)
                 bank.rect("met1", x - 0.145, min(y, track), x + 0.145, max(y, track))
                 bank.via1(x, track)
@@ -210,14 +244,9 @@ def build(path):
         start, end = slot(first), slot(index)
         for side in range(2):
             bank.rect("met1", start + 2.0, GATE_BUSES[side] - 0.145, end - 0.2, GATE_BUSES[side] + 0.145)
-            top_segments[side].append((top[side], start, end - 0.5))
-            bottom_segments[side].append((bottom[side], start + 1.5, end))
-
-        # two MIMs a gate, a (top terminal) and b (bottom terminal) side by side
-        pair = 2 * PLATE + PLATE_GAP
-        margin = (end - start - 2 * pair - PLATE_GAP) / 2
-        for side, left in enumerate((start + margin, end - margin - pair)):
-            gates.append((f"g{number}{'pn'[side]}", side, left))
+            buses[number + "pn"[side]] = (start + 2.0, end - 0.2)
+            top_segments.append((top[side], tracks[side], start, end - 0.5))
+            bottom_segments.append((bottom[side], BOTTOM_TRACKS[side], start + 1.5, end))
     last = index
     bank.finger(slot(last), dummy=True)
     bank.rect("nsdm", slot(0) - 0.2, -0.125, slot(last) + 2.7, HEIGHT + 0.125)
@@ -226,48 +255,78 @@ def build(path):
     # substrate strip under the row, for the latch-up rule at the strips' lower ends
     bank.tap_strip(left + 0.5, SUBSTRATE_STRIP[0], right, SUBSTRATE_STRIP[1], "psdm")
 
-    # terminal buses, merged where neighbouring groups share a net
-    for segments, tracks in ((top_segments, TOP_TRACKS), (bottom_segments, BOTTOM_TRACKS)):
-        for side in range(2):
-            merged = []
-            for name, start, end in segments[side]:
-                if merged and merged[-1][0] == name:
-                    merged[-1][2] = end
-                else:
-                    merged.append([name, start, end])
-            for name, start, end in merged:
-                y = tracks[side]
-                bank.rect("met2", start, y - 0.2, end, y + 0.2)
-                bank.label("met2", name, (start + end) / 2, y)
+    # places of the plates and straps
+    x = ROW_START
+    places = []
+    for item in PLAN:
+        places.append((item, x))
+        x += WIDTH_OF[item[0]]
+    straps = {item[1]: x + STRAP_GAP / 2 for item, x in places if item[0] == "strap"}
+    for gate, strap in straps.items():
+        low, high = buses[gate]
+        assert low + 0.3 < strap < high, f"strap of g{gate} off its bus"
 
-    # coupling MIMs, their plates out to the buses, the gate straps
-    straps = []
-    for name, side, x in gates:
-        top = bank.mim(x, MIM_BOTTOM - 0.14)
-        bottom = bank.mim(x + PLATE + PLATE_GAP, MIM_BOTTOM - 0.14)
-        bank.rect("met3", x, MIM_BOTTOM + MIM, x + PLATE, TOP_TRACKS[1] + 0.4)
-        bank.rect("met3", x + PLATE + PLATE_GAP, BOTTOM_TRACKS[1] - 0.4, x + 2 * PLATE + PLATE_GAP, MIM_BOTTOM)
-        for k in (1, 3, 5):
-            bank.via2(x + k * PLATE / 6, TOP_TRACKS[side])
-            bank.via2(x + PLATE + PLATE_GAP + k * PLATE / 6, BOTTOM_TRACKS[side])
-        centre = x + PLATE + PLATE_GAP / 2
-        bank.rect("met4", top[0], top[1] - 0.3, bottom[0], top[1] + 0.3)
-        bank.stack(centre, GATE_BUSES[side], li=False)
-        bank.rect("met4", centre - 0.3, GATE_LINE[0] - 0.2, centre + 0.3, max(top[1], GATE_BUSES[side]) + 0.3)
-        bank.label("met4", name, centre, GATE_BUSES[side])
-        straps.append(centre)
+    # coupling MIMs, each bottom plate down to its track
+    vias = []
+    tops = {gate: [] for gate in straps}
+    for (kind, *gate), x in places:
+        if kind not in ("large", "lower", "column"):
+            continue
+        gate = gate[0]
+        number, side = gate[0], "pn".index(gate[1])
+        top, bottom = nets[number]
+        x0 = x + ENCLOSURE
+        if kind == "large":
+            a_track = TOP_TRACKS[side]
+            tops[gate].append(bank.mim(x0, LARGE_CAPM, LARGE, LARGE_CAPM, TOP_TRACKS[1] + 0.4))
+            vias.append((top[side], a_track, [x0 + LARGE * k / 6 for k in (1, 3, 5)]))
+        if kind == "column":
+            tops[gate].append(bank.mim(x0, UPPER_CAPM, SMALL, UPPER_CAPM, V1_TRACKS[1] + 0.4))
+            vias.append((top[side], V1_TRACKS[side], [x0 + SMALL * k / 6 for k in (1, 3, 5)]))
+        if kind in ("lower", "column"):
+            tops[gate].append(bank.mim(x0, LOWER_CAPM, SMALL, BOTTOM_TRACKS[1] - 0.4, LOWER_CAPM))
+            vias.append((bottom[side], BOTTOM_TRACKS[side], [x0 + SMALL * k / 6 for k in (1, 3, 5)]))
+    for _, y, points in vias:
+        for x in points:
+            bank.via2(x, y)
+
+    # terminal buses, one a net and row, stretched under the plates' vias
+    for segments in (top_segments, bottom_segments):
+        spans = {}
+        for name, y, start, end in segments:
+            low, high = spans.get((name, y), (start, end))
+            spans[(name, y)] = (min(low, start), max(high, end))
+        for name, y, points in vias:
+            if (name, y) in spans:
+                low, high = spans[(name, y)]
+                spans[(name, y)] = (min(low, min(points) - 0.3), max(high, max(points) + 0.3))
+        for (name, y), (start, end) in spans.items():
+            bank.rect("met2", start, y - 0.2, end, y + 0.2)
+            bank.label("met2", name, (start + end) / 2, y)
+
+    # gate straps: top plates across to the strap, the bus and the gate network below
+    for gate, strap in straps.items():
+        side = "pn".index(gate[1])
+        for cx, cy in tops[gate]:
+            bank.rect("met4", min(cx, strap) - 0.3, cy - 0.3, max(cx, strap) + 0.3, cy + 0.3)
+        bank.stack(strap, GATE_BUSES[side], li=False)
+        bank.rect("met4", strap - 0.3, GATE_LINE[0] - 0.2, strap + 0.3, STRAP_TOP)
+        bank.label("met4", f"g{gate}", strap, GATE_BUSES[side])
+    straps = sorted(straps.values())
 
     # gate network: leak, reset, compensation and opposite junction of each gate
     holes = [gate_cell(bank, centre) for centre in straps]
     cells = (straps[0] - 4.285, straps[-1] - 4.285)
     hole = (min(low for low, _ in holes) - 0.34, max(high for _, high in holes) + 0.34)
     well = (min(cells[0] - 0.98, hole[0] - 1.43), max(cells[1] + 5.06, hole[1] + 1.43))
-    inverter = max(hole[1] + 1.03 + 4.5, well[1] + 1.27) + 0.98
+
+    # the inverter left of the wells, 4.5 um from the deep n-well and 1.27 um from the vc n-well
+    inverter = min(hole[0] - 1.03 - 4.5, well[0] - 1.27) - 1.26
 
     # lines of the gate network
-    ends = {"vdd": inverter + 0.4, "rst_b": inverter + 0.8, "rst": inverter + 1.2, "vc": cells[1] + 5.0}
     for name, y in LINE.items():
-        bank.rect("met2", cells[0] - 0.9, y - 0.2, ends[name], y + 0.2)
+        start = cells[0] - 0.9 if name == "vc" else inverter - 0.9
+        bank.rect("met2", start, y - 0.2, cells[1] + 5.0, y + 0.2)
         bank.label("met2", name, cells[0] - 0.5, y)
 
     # wells of the gate network
