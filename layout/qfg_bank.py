@@ -27,33 +27,35 @@ GATE = 15.0
 END = 0.29
 HEIGHT = 2 * END + GATE
 
-# rows of the terminal and gate buses
-# R2 and R4 take their signal end from the upper pair of tracks, which runs on
-# over R3, so that both reach v1p and v1n without a jumper.
+# rows of the terminal and gate buses, in a row's own frame
 TOP_TRACKS = (16.45, 17.45)
-V1_TRACKS = (18.45, 19.45)
 BOTTOM_TRACKS = (-0.9, -1.9)
 GATE_BUSES = (1.2, 14.4)
 SUBSTRATE_STRIP = (-0.6, -0.3)
 
-# coupling MIMs over the row
+# coupling MIMs
 # A via2 may not touch a capm, so every plate reaches its track outside its
-# capm. The 22 um plates hang down over the lines of the gate network instead
-# of up past the tracks, which keeps the bank's height.
+# capm. A strap's via stack is unrelated metal3 and must keep 1.34 um from
+# every capm, so a strap takes a wider space than two plates side by side.
 SMALL = 7.0
 LARGE = 22.0
 ENCLOSURE = 0.14
+PLATE = SMALL + 2 * ENCLOSURE
 LOWER_CAPM = -0.6
-UPPER_CAPM = 11.2
-LARGE_CAPM = 16.2 - LARGE
-
-# spaces between plates across the row
-# A strap's via stack is unrelated metal3 and must keep 1.34 um from every
-# capm, so a strap takes a wider space than two plates side by side.
+UPPER_CAPM = 9.2
 PLATE_GAP = 1.3
 STRAP_GAP = 3.0
 STRAP_TOP = 15.0
-ROW_START = -0.7
+
+# band of the 22 um plates above the upper row, clear of every finger, and
+# the substrate strip between them for the latch-up rule at the upper ends
+LARGE_CAPM = 17.8
+TAB = 2.0
+TOP_STRIP = (18.1, 18.4)
+
+# rows: the upper one as drawn, the lower one mirrored about LOWER_ROW, so
+# that both face the gate network between them with their b tracks
+LOWER_ROW = -14.76
 
 # lines of the gate network and its wells
 LINE = {"vdd": -3.0, "rst_b": -3.8, "rst": -4.6, "vc": -8.3}
@@ -63,21 +65,29 @@ HEAD = (-5.96, -5.79)
 GATE_LINE = (-7.75, -7.58)
 DNWELL = (-13.63, -9.0)
 HOLE = (-12.6, -10.03)
-RING = (-14.66, 20.45)
+RING = (-33.71, 40.54)
+SUBSTRATE = LOWER_ROW - sum(SUBSTRATE_STRIP) / 2
 
 
 class Bank:
     def __init__(self):
         self.cell = gdstk.Cell("qfg_bank")
+        self.frame(0)
+
+    def frame(self, shift, mirror=None):
+        """Shift along x, and mirror about y = mirror, for what is drawn next."""
+        self.x = lambda x: x + shift
+        self.y = (lambda y: y) if mirror is None else (lambda y: mirror - y)
 
     def rect(self, layer, x0, y0, x1, y1):
         snap = lambda value: round(round(value / GRID) * GRID, 3)
         layer, datatype = LAYERS[layer]
-        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer, datatype=datatype))
+        corners = (snap(self.x(x0)), snap(self.y(y0))), (snap(self.x(x1)), snap(self.y(y1)))
+        self.cell.add(gdstk.rectangle(*corners, layer=layer, datatype=datatype))
 
     def label(self, layer, text, x, y):
         number, purpose = TEXT[layer]
-        self.cell.add(gdstk.Label(text, (round(x, 3), round(y, 3)), layer=number, texttype=purpose))
+        self.cell.add(gdstk.Label(text, (round(self.x(x), 3), round(self.y(y), 3)), layer=number, texttype=purpose))
 
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -196,125 +206,154 @@ class Bank:
         return centre
 
 
-# the array, left to right: R1, R2, R3, R4, with the nets of the signal end a
-# (top) and of the virtual-ground end b (bottom) of each half
-GROUPS = [
+# the two rows, left to right, with the nets of the signal end a (top) and of
+# the virtual-ground end b (bottom) of each half
+UPPER = [
     ("1", 7, ("inp", "inn"), ("sa", "sb")),
-    ("2", 10, ("v1p", "v1n"), ("sa", "sb")),
     ("3", 7, ("outn", "outp"), ("sa", "sb")),
+]
+LOWER = [
+    ("2", 10, ("v1p", "v1n"), ("sa", "sb")),
     ("4", 7, ("v1p", "v1n"), ("sc", "sd")),
 ]
 LARGE_PLATES = ("1", "3")
 
-# plates and straps across the row
-# Each half of R1 and R3 has its 22 um plate on a and a 7 um plate on b, and
-# each half of R2 and R4 a column of two 7 um plates, a above b. The p and n
-# halves of every resistor are mirrored about its plates' middle, and every
-# strap lands on its own gate bus.
-PLAN = [
-    ("large", "1p"), ("strap", "1p"), ("lower", "1p"), ("gap",), ("lower", "1n"), ("strap", "1n"), ("large", "1n"),
-    ("strap", "2p"), ("column", "2p"), ("gap",), ("column", "2n"), ("strap", "2n"),
-    ("large", "3p"), ("strap", "3p"), ("lower", "3p"), ("gap",), ("lower", "3n"), ("strap", "3n"), ("large", "3n"),
-    ("strap", "4p"), ("column", "4p"), ("gap",), ("column", "4n"), ("strap", "4n"),
-]
-WIDTH_OF = {"large": LARGE + 2 * ENCLOSURE, "lower": SMALL + 2 * ENCLOSURE, "column": SMALL + 2 * ENCLOSURE,
-            "strap": STRAP_GAP, "gap": PLATE_GAP}
+# straps, as their distance from the middle of their resistor's fingers
+# The plates and straps of both halves are mirrored about the middle, and the
+# mirror swaps p and n fingers, so the p plates and strap lie over the n
+# fingers exactly as the n plates and strap lie over the p fingers. No plate
+# lies over the fingers of another resistor. The distances keep the eight gate
+# cells at least 6.3 um apart. The 7 um plate of R1 and R3 lies outside its
+# strap, the column of R2 and R4 inside it.
+STRAPS = {"1": 4.0, "3": 10.0, "2": 12.0, "4": 9.5}
+
+# tabs from the 22 um plates down to their a tracks, mirrored in the same way
+TABS = {"1": 10.0, "3": 12.0}
+
+# b of R1 and R3 on the upper row joins b of R2 on the lower row left of the gate network
+JOINS = {"sa": 2.0, "sb": 3.2}
 
 
-def build(path):
-    bank = Bank()
+def draw_row(bank, groups, shift, mirror, span):
+    """One finger row in its own frame; returns each gate's strap and the middle of each resistor, in the bank's x."""
+    bank.frame(shift, mirror)
     slot = lambda index: index * PITCH
-    nets = {number: (top, bottom) for number, _, top, bottom in GROUPS}
+    own = lambda y: y if mirror is None else mirror - y
+    left, right = span[0] - shift, span[1] - shift
 
     # finger row, a dummy at each end
     bank.finger(slot(0), dummy=True)
     index = 1
-    buses, top_segments, bottom_segments = {}, [], []
-    for number, fingers, top, bottom in GROUPS:
-        tracks = V1_TRACKS if number not in LARGE_PLATES else TOP_TRACKS
+    straps, middles, segments = {}, {}, []
+    for number, fingers, top, bottom in groups:
         first = index
         for k in range(2 * fingers):
             side = k % 2
             ends = bank.finger(slot(index), head=GATE_BUSES[side])
-            for (x, y), track in zip(ends, (tracks[side], BOTTOM_TRACKS[side])):
+            for (x, y), track in zip(ends, (TOP_TRACKS[side], BOTTOM_TRACKS[side])):
                 bank.mcon(x, y)
                 bank.rect("met1", x - 0.145, min(y, track), x + 0.145, max(y, track))
                 bank.via1(x, track)
             index += 1
         start, end = slot(first), slot(index)
+        middle = (start + slot(index - 1) + 2 * STRIP + WIDTH) / 2
+        middles[number] = middle + shift
         for side in range(2):
             bank.rect("met1", start + 2.0, GATE_BUSES[side] - 0.145, end - 0.2, GATE_BUSES[side] + 0.145)
-            buses[number + "pn"[side]] = (start + 2.0, end - 0.2)
-            top_segments.append((top[side], tracks[side], start, end - 0.5))
-            bottom_segments.append((bottom[side], BOTTOM_TRACKS[side], start + 1.5, end))
+            segments.append((top[side], TOP_TRACKS[side], start, end - 0.5))
+            segments.append((bottom[side], BOTTOM_TRACKS[side], start + 1.5, end))
+
+        # plates and straps of both halves
+        for side, sign in ((0, -1), (1, 1)):
+            gate = number + "pn"[side]
+            strap = middle + sign * STRAPS[number]
+            assert start + 2.3 < strap < end - 0.5, f"strap of g{gate} off its bus"
+            beyond = (sign < 0) == (number in LARGE_PLATES)
+            x = (strap - STRAP_GAP / 2 - PLATE if beyond else strap + STRAP_GAP / 2) + ENCLOSURE
+            tops = [bank.mim(x, LOWER_CAPM, SMALL, BOTTOM_TRACKS[1] - 0.4, LOWER_CAPM)]
+            vias = [(BOTTOM_TRACKS[side], x + SMALL * k / 6) for k in (1, 3, 5)]
+            if number not in LARGE_PLATES:
+                tops.append(bank.mim(x, UPPER_CAPM, SMALL, UPPER_CAPM, TOP_TRACKS[1] + 0.4))
+                vias += [(TOP_TRACKS[side], x + SMALL * k / 6) for k in (1, 3, 5)]
+            for y, point in vias:
+                bank.via2(point, y)
+            for cx, cy in tops:
+                bank.rect("met4", min(cx, strap) - 0.3, cy - 0.3, max(cx, strap) + 0.3, cy + 0.3)
+
+            # strap from the gate cell's stack over the bus to the plates, for R1 and R3 up into the band
+            reach = STRAP_TOP if number not in LARGE_PLATES else LARGE_CAPM + LARGE / 2 + 0.3
+            low = min(own(GATE_LINE[0] - 0.2), own(GATE_LINE[1] + 0.2))
+            bank.stack(strap, GATE_BUSES[side], li=False)
+            bank.rect("met4", strap - 0.3, low, strap + 0.3, reach)
+            bank.label("met4", f"g{gate}", strap, GATE_BUSES[side])
+            straps[gate] = strap + shift
     last = index
     bank.finger(slot(last), dummy=True)
     bank.rect("nsdm", slot(0) - 0.2, -0.125, slot(last) + 2.7, HEIGHT + 0.125)
-    left, right = slot(0) - 0.9, slot(last) + PITCH
+
+    # terminal buses, one a net and track, b of R1 to R3 out to its join
+    spans = {}
+    for name, y, start, end in segments:
+        low, high = spans.get((name, y), (start, end))
+        spans[(name, y)] = (min(low, start), max(high, end))
+    for (name, y), (start, end) in spans.items():
+        if y in BOTTOM_TRACKS and name in JOINS:
+            start = min(start, JOINS[name] - shift - 0.3)
+        bank.rect("met2", start, y - 0.2, end, y + 0.2)
+        bank.label("met2", name, (start + end) / 2, y)
 
     # substrate strip under the row, for the latch-up rule at the strips' lower ends
-    bank.tap_strip(left + 0.5, SUBSTRATE_STRIP[0], right, SUBSTRATE_STRIP[1], "psdm")
+    bank.tap_strip(left, SUBSTRATE_STRIP[0], right, SUBSTRATE_STRIP[1], "psdm")
 
-    # places of the plates and straps
-    x = ROW_START
-    places = []
-    for item in PLAN:
-        places.append((item, x))
-        x += WIDTH_OF[item[0]]
-    straps = {item[1]: x + STRAP_GAP / 2 for item, x in places if item[0] == "strap"}
-    for gate, strap in straps.items():
-        low, high = buses[gate]
-        assert low + 0.3 < strap < high, f"strap of g{gate} off its bus"
+    # dummies to the ring
+    for level in (END / 2, HEIGHT - END / 2):
+        bank.rect("li", left, level - 0.085, slot(0) + 0.165, level + 0.085)
+        bank.rect("li", slot(last) + 2.4, level - 0.085, right, level + 0.085)
+    bank.frame(0)
+    return straps, middles
 
-    # coupling MIMs, each bottom plate down to its track
-    vias = []
-    tops = {gate: [] for gate in straps}
-    for (kind, *gate), x in places:
-        if kind not in ("large", "lower", "column"):
-            continue
-        gate = gate[0]
-        number, side = gate[0], "pn".index(gate[1])
-        top, bottom = nets[number]
-        x0 = x + ENCLOSURE
-        if kind == "large":
-            a_track = TOP_TRACKS[side]
-            tops[gate].append(bank.mim(x0, LARGE_CAPM, LARGE, LARGE_CAPM, TOP_TRACKS[1] + 0.4))
-            vias.append((top[side], a_track, [x0 + LARGE * k / 6 for k in (1, 3, 5)]))
-        if kind == "column":
-            tops[gate].append(bank.mim(x0, UPPER_CAPM, SMALL, UPPER_CAPM, V1_TRACKS[1] + 0.4))
-            vias.append((top[side], V1_TRACKS[side], [x0 + SMALL * k / 6 for k in (1, 3, 5)]))
-        if kind in ("lower", "column"):
-            tops[gate].append(bank.mim(x0, LOWER_CAPM, SMALL, BOTTOM_TRACKS[1] - 0.4, LOWER_CAPM))
-            vias.append((bottom[side], BOTTOM_TRACKS[side], [x0 + SMALL * k / 6 for k in (1, 3, 5)]))
-    for _, y, points in vias:
-        for x in points:
-            bank.via2(x, y)
 
-    # terminal buses, one a net and row, stretched under the plates' vias
-    for segments in (top_segments, bottom_segments):
-        spans = {}
-        for name, y, start, end in segments:
-            low, high = spans.get((name, y), (start, end))
-            spans[(name, y)] = (min(low, start), max(high, end))
-        for name, y, points in vias:
-            if (name, y) in spans:
-                low, high = spans[(name, y)]
-                spans[(name, y)] = (min(low, min(points) - 0.3), max(high, max(points) + 0.3))
-        for (name, y), (start, end) in spans.items():
-            bank.rect("met2", start, y - 0.2, end, y + 0.2)
-            bank.label("met2", name, (start + end) / 2, y)
+def build(path):
+    bank = Bank()
+    widths = [(2 + 2 * sum(fingers for _, fingers, _, _ in groups)) * PITCH for groups in (UPPER, LOWER)]
+    left, right = -0.9, max(widths)
+    inside = (left + 0.5, right)
 
-    # gate straps: top plates across to the strap, the bus and the gate network below
-    for gate, strap in straps.items():
-        side = "pn".index(gate[1])
-        for cx, cy in tops[gate]:
-            bank.rect("met4", min(cx, strap) - 0.3, cy - 0.3, max(cx, strap) + 0.3, cy + 0.3)
-        bank.stack(strap, GATE_BUSES[side], li=False)
-        bank.rect("met4", strap - 0.3, GATE_LINE[0] - 0.2, strap + 0.3, STRAP_TOP)
-        bank.label("met4", f"g{gate}", strap, GATE_BUSES[side])
-    straps = sorted(straps.values())
+    # rows, the upper one centred over the lower one
+    upper, middles = draw_row(bank, UPPER, (right - widths[0]) / 2, None, inside)
+    lower, _ = draw_row(bank, LOWER, 0, LOWER_ROW, inside)
+    straps = {**upper, **lower}
+
+    # substrate strip over the upper row
+    bank.tap_strip(inside[0], TOP_STRIP[0], inside[1], TOP_STRIP[1], "psdm")
+
+    # band of the 22 um plates, p and n of each resistor split at its middle
+    # Each plate's top joins its strap, which runs down over the plate into the row.
+    edge = middles["1"] - PLATE_GAP / 2 - LARGE - 2 * ENCLOSURE
+    for number, *_ in UPPER:
+        for side, sign in ((0, -1), (1, 1)):
+            gate = number + "pn"[side]
+            x = edge + ENCLOSURE
+            centre = bank.mim(x, LARGE_CAPM, LARGE, LARGE_CAPM, LARGE_CAPM)
+            assert x + 0.5 < straps[gate] < x + LARGE - 0.5, f"strap of g{gate} off its plate"
+            bank.rect("met4", min(centre[0], straps[gate]) - 0.3, centre[1] - 0.3, max(centre[0], straps[gate]) + 0.3, centre[1] + 0.3)
+            tab = middles[number] + sign * TABS[number]
+            assert x + TAB < tab < x + LARGE - TAB, f"tab of g{gate} off its plate"
+            bank.rect("met3", tab - TAB / 2, TOP_TRACKS[0] - 0.4, tab + TAB / 2, LARGE_CAPM)
+            for offset in (-0.5, 0.5):
+                bank.via2(tab + offset, TOP_TRACKS[side])
+            edge += LARGE + 2 * ENCLOSURE + PLATE_GAP
+
+    # joins of sa and sb across the gate network
+    for name, x in JOINS.items():
+        side = ("sa", "sb").index(name)
+        y = (BOTTOM_TRACKS[side], LOWER_ROW - BOTTOM_TRACKS[side])
+        bank.rect("met3", x - 0.25, y[1], x + 0.25, y[0])
+        for level in y:
+            bank.via2(x, level)
 
     # gate network: leak, reset, compensation and opposite junction of each gate
+    straps = sorted(straps.values())
     holes = [gate_cell(bank, centre) for centre in straps]
     cells = (straps[0] - 4.285, straps[-1] - 4.285)
     hole = (min(low for low, _ in holes) - 0.34, max(high for _, high in holes) + 0.34)
@@ -339,11 +378,8 @@ def build(path):
 
     inverter_cell(bank, inverter)
 
-    # substrate ring, and the dummies tied to it
+    # substrate ring
     ring(bank, left, RING[0], right + 0.5, RING[1] + 0.5)
-    for level in (END / 2, HEIGHT - END / 2):
-        bank.rect("li", left + 0.5, level - 0.085, slot(0) + 0.165, level + 0.085)
-        bank.rect("li", slot(last) + 2.4, level - 0.085, right, level + 0.085)
 
     library = gdstk.Library("qfg_bank", unit=1e-6, precision=1e-9)
     library.add(bank.cell)
@@ -421,7 +457,7 @@ def gate_cell(bank, strap):
     bank.via1(source[0], LINE["vc"])
     bank.mcon(drain[0], drain[1])
     bank.rect("met1", drain[0] - 0.115, drain[1], drain[0] + 0.115, sum(GATE_LINE) / 2)
-    bank.rect("li", head[0] - 0.085, RING[0] + 0.25, head[0] + 0.085, head[1])
+    bank.rect("li", head[0] - 0.085, SUBSTRATE, head[0] + 0.085, head[1])
     return left, left + 0.73
 
 
@@ -446,7 +482,7 @@ def inverter_cell(bank, x):
     bank.rect("li", pfet[1][0] - 0.085, nfet[1][1], pfet[1][0] + 0.085, pfet[1][1])
 
     # source to the ring
-    bank.rect("li", nfet[0][0] - 0.085, RING[0] + 0.25, nfet[0][0] + 0.085, nfet[0][1])
+    bank.rect("li", nfet[0][0] - 0.085, SUBSTRATE, nfet[0][0] + 0.085, nfet[0][1])
 
 
 if __name__ == "__main__":
