@@ -193,3 +193,34 @@ with opposite signs on the two halves. Together with OTA1's common-mode error
 this leaves a differential error on v1 that the leak only removes over seconds.
 R2 and R4 see a quarter of the output swing or less, so they keep equal 7 um
 plates, and the wake-up at ff_cold is 15.7 us again.
+
+The 22 um plates over the finger row
+------------------------------------
+The first bank drawn for the 22 um plates kept one row and laid all sixteen
+plates over the fingers, R2 and R4 in columns of two. It passed DRC and LVS,
+and the coupling row held (0.95731 at ss_cold, ``bank`` of
+``signoff/qfg_bank.toml``). But a 22 um plate is wider than half of R1 or R3,
+so the inp plate lay over R1's fingers and the inn plate over R2's, and outp
+reached over R4. The extracted netlist of that ``bank`` run put 6.4 fF from inp
+on g1p but only 3.3 fF from inn on g1n, another 3.3 fF from inp on g1n, and 2
+to 4 fF of inn, outn and outp on the gates of R2 and R4. HD2 rose from -127 dBc
+on the schematic to -67.7 dBc at tt (``thd``), and to -55.8 dBc at ff_cold with
+fset = 40k. No row failed, but the halves no longer matched.
+
+The bank now has two rows, R1 and R3 above the gate network and R2 and R4
+mirrored below it, with the four 22 um plates in a band of their own above the
+upper row, clear of every finger. Each resistor's plates and straps are
+mirrored about the middle of its fingers, which swaps p and n fingers. Counting
+both signal ends, the parasitic drive of a resistor's p and n gates now differs
+by at most 1.1 fF (R2, in the netlist of the ``bank`` run at ss_cold), against
+6.4 fF for R1 before. HD2 is -89.2 dBc at tt and -80.4 dBc at ff_cold with fset
+= 40k, and THD is within 0.9 dB of the schematic's (``thd`` at tt, ff_cold and
+ss_hot). The bank is 103.5 x 75.0 um (7765 um2), against 182.8 x 35.9 um for
+the single row.
+
+Latch-up distance in the two-row bank
+-------------------------------------
+With the band of plates above the upper row, the ring no longer ran along the
+upper ends of its strips, and Magic found 78 places of n diffusion more than
+15 um from a p tap (LU.2). A substrate strip now runs between the row and the
+band.
