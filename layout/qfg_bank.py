@@ -27,17 +27,35 @@ GATE = 15.0
 END = 0.29
 HEIGHT = 2 * END + GATE
 
-# rows of the terminal and gate buses
+# rows of the terminal and gate buses, in a row's own frame
 TOP_TRACKS = (16.45, 17.45)
 BOTTOM_TRACKS = (-0.9, -1.9)
 GATE_BUSES = (1.2, 14.4)
 SUBSTRATE_STRIP = (-0.6, -0.3)
 
-# coupling MIMs, 7 x 7, over the row
-MIM = 7.0
-PLATE = MIM + 0.28
+# coupling MIMs
+# A via2 may not touch a capm, so every plate reaches its track outside its
+# capm. A strap's via stack is unrelated metal3 and must keep 1.34 um from
+# every capm, so a strap takes a wider space than two plates side by side.
+SMALL = 7.0
+LARGE = 22.0
+ENCLOSURE = 0.14
+PLATE = SMALL + 2 * ENCLOSURE
+LOWER_CAPM = -0.6
+UPPER_CAPM = 9.2
 PLATE_GAP = 1.3
-MIM_BOTTOM = (HEIGHT - MIM) / 2
+STRAP_GAP = 3.0
+STRAP_TOP = 15.0
+
+# band of the 22 um plates above the upper row, clear of every finger, and
+# the substrate strip between them for the latch-up rule at the upper ends
+LARGE_CAPM = 17.8
+TAB = 2.0
+TOP_STRIP = (18.1, 18.4)
+
+# rows: the upper one as drawn, the lower one mirrored about LOWER_ROW, so
+# that both face the gate network between them with their b tracks
+LOWER_ROW = -14.76
 
 # lines of the gate network and its wells
 LINE = {"vdd": -3.0, "rst_b": -3.8, "rst": -4.6, "vc": -8.3}
@@ -47,21 +65,29 @@ HEAD = (-5.96, -5.79)
 GATE_LINE = (-7.75, -7.58)
 DNWELL = (-13.63, -9.0)
 HOLE = (-12.6, -10.03)
-RING = (-14.66, 18.45)
+RING = (-33.71, 40.54)
+SUBSTRATE = LOWER_ROW - sum(SUBSTRATE_STRIP) / 2
 
 
 class Bank:
     def __init__(self):
         self.cell = gdstk.Cell("qfg_bank")
+        self.frame(0)
+
+    def frame(self, shift, mirror=None):
+        """Shift along x, and mirror about y = mirror, for what is drawn next."""
+        self.x = lambda x: x + shift
+        self.y = (lambda y: y) if mirror is None else (lambda y: mirror - y)
 
     def rect(self, layer, x0, y0, x1, y1):
         snap = lambda value: round(round(value / GRID) * GRID, 3)
         layer, datatype = LAYERS[layer]
-        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer, datatype=datatype))
+        corners = (snap(self.x(x0)), snap(self.y(y0))), (snap(self.x(x1)), snap(self.y(y1)))
+        self.cell.add(gdstk.rectangle(*corners, layer=layer, datatype=datatype))
 
     def label(self, layer, text, x, y):
         number, purpose = TEXT[layer]
-        self.cell.add(gdstk.Label(text, (round(x, 3), round(y, 3)), layer=number, texttype=purpose))
+        self.cell.add(gdstk.Label(text, (round(self.x(x), 3), round(self.y(y), 3)), layer=number, texttype=purpose))
 
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -169,35 +195,57 @@ class Bank:
         self.mcon(right + 0.285, y)
         return (strips[0] + WIDTH / 2, top), (strips[2] + WIDTH / 2, bottom)
 
-    def mim(self, x, y):
-        """Capacitor with its bottom plate from (x, y); returns the top plate's centre."""
-        self.rect("met3", x, y, x + PLATE, y + PLATE)
-        self.rect("capm", x + 0.14, y + 0.14, x + 0.14 + MIM, y + 0.14 + MIM)
-        centre = (x + PLATE / 2, y + PLATE / 2)
+    def mim(self, x, y, size, low, high):
+        """Capacitor with its capm from (x, y), the bottom plate stretched from low to high; returns the top plate's centre."""
+        self.rect("met3", x - ENCLOSURE, min(low, y - ENCLOSURE), x + size + ENCLOSURE, max(high, y + size + ENCLOSURE))
+        self.rect("capm", x, y, x + size, y + size)
+        centre = (x + size / 2, y + size / 2)
         for k in range(-2, 3):
             self.square("via3", centre[0] + 0.5 * k, centre[1], 0.2)
         self.rect("met4", centre[0] - 1.2, centre[1] - 0.3, centre[0] + 1.2, centre[1] + 0.3)
         return centre
 
 
-# the array, left to right: R1, R3, R2, R4
-GROUPS = [
+# the two rows, left to right, with the nets of the signal end a (top) and of
+# the virtual-ground end b (bottom) of each half
+UPPER = [
     ("1", 7, ("inp", "inn"), ("sa", "sb")),
     ("3", 7, ("outn", "outp"), ("sa", "sb")),
+]
+LOWER = [
     ("2", 10, ("v1p", "v1n"), ("sa", "sb")),
     ("4", 7, ("v1p", "v1n"), ("sc", "sd")),
 ]
+LARGE_PLATES = ("1", "3")
+
+# straps, as their distance from the middle of their resistor's fingers
+# The plates and straps of both halves are mirrored about the middle, and the
+# mirror swaps p and n fingers, so the p plates and strap lie over the n
+# fingers exactly as the n plates and strap lie over the p fingers. No plate
+# lies over the fingers of another resistor. The distances keep the eight gate
+# cells at least 6.3 um apart. The 7 um plate of R1 and R3 lies outside its
+# strap, the column of R2 and R4 inside it.
+STRAPS = {"1": 4.0, "3": 10.0, "2": 12.0, "4": 9.5}
+
+# tabs from the 22 um plates down to their a tracks, mirrored in the same way
+TABS = {"1": 10.0, "3": 12.0}
+
+# b of R1 and R3 on the upper row joins b of R2 on the lower row left of the gate network
+JOINS = {"sa": 2.0, "sb": 3.2}
 
 
-def build(path):
-    bank = Bank()
+def draw_row(bank, groups, shift, mirror, span):
+    """One finger row in its own frame; returns each gate's strap and the middle of each resistor, in the bank's x."""
+    bank.frame(shift, mirror)
     slot = lambda index: index * PITCH
+    own = lambda y: y if mirror is None else mirror - y
+    left, right = span[0] - shift, span[1] - shift
 
     # finger row, a dummy at each end
     bank.finger(slot(0), dummy=True)
     index = 1
-    gates, top_segments, bottom_segments = [], [[], []], [[], []]
-    for number, fingers, top, bottom in GROUPS:
+    straps, middles, segments = {}, {}, []
+    for number, fingers, top, bottom in groups:
         first = index
         for k in range(2 * fingers):
             side = k % 2
@@ -208,66 +256,116 @@ def build(path):
                 bank.via1(x, track)
             index += 1
         start, end = slot(first), slot(index)
+        middle = (start + slot(index - 1) + 2 * STRIP + WIDTH) / 2
+        middles[number] = middle + shift
         for side in range(2):
             bank.rect("met1", start + 2.0, GATE_BUSES[side] - 0.145, end - 0.2, GATE_BUSES[side] + 0.145)
-            top_segments[side].append((top[side], start, end - 0.5))
-            bottom_segments[side].append((bottom[side], start + 1.5, end))
+            segments.append((top[side], TOP_TRACKS[side], start, end - 0.5))
+            segments.append((bottom[side], BOTTOM_TRACKS[side], start + 1.5, end))
 
-        # two MIMs a gate, a (top terminal) and b (bottom terminal) side by side
-        pair = 2 * PLATE + PLATE_GAP
-        margin = (end - start - 2 * pair - PLATE_GAP) / 2
-        for side, left in enumerate((start + margin, end - margin - pair)):
-            gates.append((f"g{number}{'pn'[side]}", side, left))
+        # plates and straps of both halves
+        for side, sign in ((0, -1), (1, 1)):
+            gate = number + "pn"[side]
+            strap = middle + sign * STRAPS[number]
+            assert start + 2.3 < strap < end - 0.5, f"strap of g{gate} off its bus"
+            beyond = (sign < 0) == (number in LARGE_PLATES)
+            x = (strap - STRAP_GAP / 2 - PLATE if beyond else strap + STRAP_GAP / 2) + ENCLOSURE
+            tops = [bank.mim(x, LOWER_CAPM, SMALL, BOTTOM_TRACKS[1] - 0.4, LOWER_CAPM)]
+            vias = [(BOTTOM_TRACKS[side], x + SMALL * k / 6) for k in (1, 3, 5)]
+            if number not in LARGE_PLATES:
+                tops.append(bank.mim(x, UPPER_CAPM, SMALL, UPPER_CAPM, TOP_TRACKS[1] + 0.4))
+                vias += [(TOP_TRACKS[side], x + SMALL * k / 6) for k in (1, 3, 5)]
+            for y, point in vias:
+                bank.via2(point, y)
+            for cx, cy in tops:
+                bank.rect("met4", min(cx, strap) - 0.3, cy - 0.3, max(cx, strap) + 0.3, cy + 0.3)
+
+            # strap from the gate cell's stack over the bus to the plates, for R1 and R3 up into the band
+            reach = STRAP_TOP if number not in LARGE_PLATES else LARGE_CAPM + LARGE / 2 + 0.3
+            low = min(own(GATE_LINE[0] - 0.2), own(GATE_LINE[1] + 0.2))
+            bank.stack(strap, GATE_BUSES[side], li=False)
+            bank.rect("met4", strap - 0.3, low, strap + 0.3, reach)
+            bank.label("met4", f"g{gate}", strap, GATE_BUSES[side])
+            straps[gate] = strap + shift
     last = index
     bank.finger(slot(last), dummy=True)
     bank.rect("nsdm", slot(0) - 0.2, -0.125, slot(last) + 2.7, HEIGHT + 0.125)
-    left, right = slot(0) - 0.9, slot(last) + PITCH
+
+    # terminal buses, one a net and track, b of R1 to R3 out to its join
+    spans = {}
+    for name, y, start, end in segments:
+        low, high = spans.get((name, y), (start, end))
+        spans[(name, y)] = (min(low, start), max(high, end))
+    for (name, y), (start, end) in spans.items():
+        if y in BOTTOM_TRACKS and name in JOINS:
+            start = min(start, JOINS[name] - shift - 0.3)
+        bank.rect("met2", start, y - 0.2, end, y + 0.2)
+        bank.label("met2", name, (start + end) / 2, y)
 
     # substrate strip under the row, for the latch-up rule at the strips' lower ends
-    bank.tap_strip(left + 0.5, SUBSTRATE_STRIP[0], right, SUBSTRATE_STRIP[1], "psdm")
+    bank.tap_strip(left, SUBSTRATE_STRIP[0], right, SUBSTRATE_STRIP[1], "psdm")
 
-    # terminal buses, merged where neighbouring groups share a net
-    for segments, tracks in ((top_segments, TOP_TRACKS), (bottom_segments, BOTTOM_TRACKS)):
-        for side in range(2):
-            merged = []
-            for name, start, end in segments[side]:
-                if merged and merged[-1][0] == name:
-                    merged[-1][2] = end
-                else:
-                    merged.append([name, start, end])
-            for name, start, end in merged:
-                y = tracks[side]
-                bank.rect("met2", start, y - 0.2, end, y + 0.2)
-                bank.label("met2", name, (start + end) / 2, y)
+    # dummies to the ring
+    for level in (END / 2, HEIGHT - END / 2):
+        bank.rect("li", left, level - 0.085, slot(0) + 0.165, level + 0.085)
+        bank.rect("li", slot(last) + 2.4, level - 0.085, right, level + 0.085)
+    bank.frame(0)
+    return straps, middles
 
-    # coupling MIMs, their plates out to the buses, the gate straps
-    straps = []
-    for name, side, x in gates:
-        top = bank.mim(x, MIM_BOTTOM - 0.14)
-        bottom = bank.mim(x + PLATE + PLATE_GAP, MIM_BOTTOM - 0.14)
-        bank.rect("met3", x, MIM_BOTTOM + MIM, x + PLATE, TOP_TRACKS[1] + 0.4)
-        bank.rect("met3", x + PLATE + PLATE_GAP, BOTTOM_TRACKS[1] - 0.4, x + 2 * PLATE + PLATE_GAP, MIM_BOTTOM)
-        for k in (1, 3, 5):
-            bank.via2(x + k * PLATE / 6, TOP_TRACKS[side])
-            bank.via2(x + PLATE + PLATE_GAP + k * PLATE / 6, BOTTOM_TRACKS[side])
-        centre = x + PLATE + PLATE_GAP / 2
-        bank.rect("met4", top[0], top[1] - 0.3, bottom[0], top[1] + 0.3)
-        bank.stack(centre, GATE_BUSES[side], li=False)
-        bank.rect("met4", centre - 0.3, GATE_LINE[0] - 0.2, centre + 0.3, max(top[1], GATE_BUSES[side]) + 0.3)
-        bank.label("met4", name, centre, GATE_BUSES[side])
-        straps.append(centre)
+
+def build(path):
+    bank = Bank()
+    widths = [(2 + 2 * sum(fingers for _, fingers, _, _ in groups)) * PITCH for groups in (UPPER, LOWER)]
+    left, right = -0.9, max(widths)
+    inside = (left + 0.5, right)
+
+    # rows, the upper one centred over the lower one
+    upper, middles = draw_row(bank, UPPER, (right - widths[0]) / 2, None, inside)
+    lower, _ = draw_row(bank, LOWER, 0, LOWER_ROW, inside)
+    straps = {**upper, **lower}
+
+    # substrate strip over the upper row
+    bank.tap_strip(inside[0], TOP_STRIP[0], inside[1], TOP_STRIP[1], "psdm")
+
+    # band of the 22 um plates, p and n of each resistor split at its middle
+    # Each plate's top joins its strap, which runs down over the plate into the row.
+    edge = middles["1"] - PLATE_GAP / 2 - LARGE - 2 * ENCLOSURE
+    for number, *_ in UPPER:
+        for side, sign in ((0, -1), (1, 1)):
+            gate = number + "pn"[side]
+            x = edge + ENCLOSURE
+            centre = bank.mim(x, LARGE_CAPM, LARGE, LARGE_CAPM, LARGE_CAPM)
+            assert x + 0.5 < straps[gate] < x + LARGE - 0.5, f"strap of g{gate} off its plate"
+            bank.rect("met4", min(centre[0], straps[gate]) - 0.3, centre[1] - 0.3, max(centre[0], straps[gate]) + 0.3, centre[1] + 0.3)
+            tab = middles[number] + sign * TABS[number]
+            assert x + TAB < tab < x + LARGE - TAB, f"tab of g{gate} off its plate"
+            bank.rect("met3", tab - TAB / 2, TOP_TRACKS[0] - 0.4, tab + TAB / 2, LARGE_CAPM)
+            for offset in (-0.5, 0.5):
+                bank.via2(tab + offset, TOP_TRACKS[side])
+            edge += LARGE + 2 * ENCLOSURE + PLATE_GAP
+
+    # joins of sa and sb across the gate network
+    for name, x in JOINS.items():
+        side = ("sa", "sb").index(name)
+        y = (BOTTOM_TRACKS[side], LOWER_ROW - BOTTOM_TRACKS[side])
+        bank.rect("met3", x - 0.25, y[1], x + 0.25, y[0])
+        for level in y:
+            bank.via2(x, level)
 
     # gate network: leak, reset, compensation and opposite junction of each gate
+    straps = sorted(straps.values())
     holes = [gate_cell(bank, centre) for centre in straps]
     cells = (straps[0] - 4.285, straps[-1] - 4.285)
     hole = (min(low for low, _ in holes) - 0.34, max(high for _, high in holes) + 0.34)
     well = (min(cells[0] - 0.98, hole[0] - 1.43), max(cells[1] + 5.06, hole[1] + 1.43))
-    inverter = max(hole[1] + 1.03 + 4.5, well[1] + 1.27) + 0.98
+
+    # the inverter left of the wells, 4.5 um from the deep n-well and 1.27 um from the vc n-well
+    inverter = min(hole[0] - 1.03 - 4.5, well[0] - 1.27) - 1.26
 
     # lines of the gate network
-    ends = {"vdd": inverter + 0.4, "rst_b": inverter + 0.8, "rst": inverter + 1.2, "vc": cells[1] + 5.0}
     for name, y in LINE.items():
-        bank.rect("met2", cells[0] - 0.9, y - 0.2, ends[name], y + 0.2)
+        start = cells[0] - 0.9 if name == "vc" else inverter - 0.9
+        bank.rect("met2", start, y - 0.2, cells[1] + 5.0, y + 0.2)
         bank.label("met2", name, cells[0] - 0.5, y)
 
     # wells of the gate network
@@ -280,11 +378,8 @@ def build(path):
 
     inverter_cell(bank, inverter)
 
-    # substrate ring, and the dummies tied to it
+    # substrate ring
     ring(bank, left, RING[0], right + 0.5, RING[1] + 0.5)
-    for level in (END / 2, HEIGHT - END / 2):
-        bank.rect("li", left + 0.5, level - 0.085, slot(0) + 0.165, level + 0.085)
-        bank.rect("li", slot(last) + 2.4, level - 0.085, right, level + 0.085)
 
     library = gdstk.Library("qfg_bank", unit=1e-6, precision=1e-9)
     library.add(bank.cell)
@@ -362,7 +457,7 @@ def gate_cell(bank, strap):
     bank.via1(source[0], LINE["vc"])
     bank.mcon(drain[0], drain[1])
     bank.rect("met1", drain[0] - 0.115, drain[1], drain[0] + 0.115, sum(GATE_LINE) / 2)
-    bank.rect("li", head[0] - 0.085, RING[0] + 0.25, head[0] + 0.085, head[1])
+    bank.rect("li", head[0] - 0.085, SUBSTRATE, head[0] + 0.085, head[1])
     return left, left + 0.73
 
 
@@ -387,7 +482,7 @@ def inverter_cell(bank, x):
     bank.rect("li", pfet[1][0] - 0.085, nfet[1][1], pfet[1][0] + 0.085, pfet[1][1])
 
     # source to the ring
-    bank.rect("li", nfet[0][0] - 0.085, RING[0] + 0.25, nfet[0][0] + 0.085, nfet[0][1])
+    bank.rect("li", nfet[0][0] - 0.085, SUBSTRATE, nfet[0][0] + 0.085, nfet[0][1])
 
 
 if __name__ == "__main__":
