@@ -5,22 +5,19 @@
 .subckt cleqf_open inp inn vc pd ibias vdd vss o1p o1n y1p y1n o2p o2n y2p y2n
 
 * first OTA: lossy integrator, sa and sb are its virtual grounds
-* Both CMFBs take their references from the R1 ends, which are the pins awake
-* and their midpoint while the gates are held, so a blocker on the pins can't
-* move the common mode that the gates store.
-xota1 sb sa o1p o1n y1p y1n r1p r1n ib1 pdi pd_b vdd vss ota
+xota1 sb sa o1p o1n y1p y1n inp inn ib1 pdi pd_b vdd vss ota
 
 * second OTA: integrator onto the outputs
-xota2 sd sc o2p o2n y2p y2n r1p r1n ib2 pdi pd_b vdd vss ota
+xota2 sd sc o2p o2n y2p y2n inp inn ib2 pdi pd_b vdd vss ota
 
 * resistors R1 to R4 of both halves, R3 crossed
 xbank r1p r1n y2p y2n y1p y1n sa sb sc sd vc rst_b vdd vss qfg_bank
 
 * R1 input ends
-* While the gates are held, R1 is cut from the pins and both ends sit at the
-* pins' midpoint, so every terminal of the bank is at the common mode at the
-* release whatever the input carries.
-xinsel inp inn r1p r1n tap_in tap_mid vss insel
+* For about a microsecond around the release each R1 is fed from the output of
+* its own polarity, so the gates store the filter's DC state but not a blocker
+* on the pins.
+xinsel inp inn y2p y2n r1p r1n tap_in tap_fb vss insel
 
 * integrating capacitors, 8 pF each as four 2 pF units
 * Top plates on the virtual grounds, so the bottom plate's substrate capacitance
@@ -54,7 +51,7 @@ xcnn3 sb y2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * bias, power-down and wake-up
 xbias ibias pdi pd_b ib1 ib2 itim bias_ok vdd vss bias
-xwake pd bias_ok itim rst_b tap_in tap_mid pdi pd_b vdd vss wake
+xwake pd bias_ok itim rst_b tap_in tap_fb pdi pd_b vdd vss wake
 
 * wire-load estimates, 0.2 fF/um of met2 over the planned route lengths
 * virtual grounds: bank to OTA input, about 150 um
@@ -77,7 +74,7 @@ cw_vc vc vss 60f
 * control and bias lines, about 250 um
 cw_rst rst_b vss 50f
 cw_tin tap_in vss 50f
-cw_tmid tap_mid vss 50f
+cw_tfb tap_fb vss 50f
 cw_pdi pdi vss 50f
 cw_pdb pd_b vss 50f
 cw_ib1 ib1 vss 50f

@@ -1,6 +1,6 @@
 * cleqf wake: power-down buffers and reset release timer
 
-.subckt wake pd bias_ok itim rst_b tap_in tap_mid pdi pd_b vdd vss
+.subckt wake pd bias_ok itim rst_b tap_in tap_fb pdi pd_b vdd vss
 
 * pd input
 * The lvt pfet balances the nfet near mid-supply (0.46 to 0.49 vdd over the
@@ -73,13 +73,24 @@ xdc drb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xd2n dly drb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xd2p dly drb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* R1 held at the midpoint, nor of pdi and dly
-* In power-down R1 stays on the pins, as the OTAs' outputs float.
-xh1n tap_mid pdi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xh2n tap_mid dly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xh1p hn pdi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xh2p tap_mid dly hn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtin tap_in tap_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtip tap_in tap_mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* early trip, the start of the window
+* The same nfet against a stronger lvt pfet trips about 0.15 V higher on the
+* timer ramp, 0.7 to 1.4 us before the release. A Schmitt trigger is not needed
+* here because the window only needs to open once before rst_b rises.
+xwn wk tcap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwp wk tcap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xw2n wkb wk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xw2p wkb wk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* window, nor of pdi, dly and wkb
+* Open from the early trip until R1 has returned to the pins after the release.
+* In power-down R1 stays on the pins, as the OTAs' outputs float.
+xf1n tap_fb pdi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xf2n tap_fb dly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xf3n tap_fb wkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xf1p fa pdi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xf2p fb dly fa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xf3p tap_fb wkb fb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtin tap_in tap_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtip tap_in tap_fb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends wake
