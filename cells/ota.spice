@@ -22,19 +22,23 @@ xtail10 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58
 xtail11 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail12 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* input pair, lvt, 300 um2 per side for 0.9 mV offset, gm/ID 17 at 1.5 uA per finger
-xinp1 xp ip tail vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xinn1 xn in tail vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xinp2 xp ip tail vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xinn2 xn in tail vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+* input pair, lvt, 400 um2 per side for 0.77 mV offset, gm/ID 18 at 1.5 uA per finger
+xinp1 xp ip tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
+xinn1 xn in tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
+xinp2 xp ip tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
+xinn2 xn in tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
 
 * start-up: when the inputs rise far above rp/rn the pair turns off, and these
 * small devices then pass the tail current into both first-stage outputs alike.
 * Without them the outputs can latch at vdd with the virtual grounds dragged up.
-xkickpp xp rp tail tail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkickpn xp rn tail tail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkicknp xn rp tail tail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkicknn xn rn tail tail sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Their gates carry the filter input, so their mismatch feeds the input straight
+* into the first stage, which is seen in the stopband. W 1 L 4 halves that against
+* W 0.5 L 2 at the same current. A larger one loads the tail: W 4 L 16 cost about
+* 20 deg of common-mode margin.
+xkickpp xp rp tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickpn xp rn tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkicknp xn rp tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkicknn xn rn tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed loads, 0.5 uA per unit, L 20 for gm/ID 5 and 60 um2 per side
 xfixp1 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08

@@ -70,3 +70,35 @@ crossings. The lowest phase margin is 59.1 deg (common mode, sf at 85 C), and th
 lowest unity-gain frequency 4.5 MHz (ff at 1.45 V and 85 C). The first run at these
 crossings, before the OTA's load bias was made faster, gave a response error of
 0.87 dB and a retune error of 10.9% at ff, 1.45 V and 85 C (see the design failures).
+
+Mismatch at ff_cold
+-------------------
+The ``function_mismatch`` row holds its 20 samples at tt only. At ff_cold the
+resistors have about half the overdrive of tt, so every millivolt of common-mode
+difference between the ends of two resistors costs about twice as much gain. The
+same 20 fixed-seed samples were therefore run once at ff_cold outside CI, with
+``signoff sim signoff/cleqf.toml filter --corner ff_cold --samples 20``
+(schematic, after the change of the OTA's start-up devices). The tt figures come
+from the same command at tt, whose values the sign-off run repeats.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Response error, least to greatest (dB)
+     - Sigma (dB)
+     - Samples over 1 dB
+   * - tt
+     - 0.044 to 0.85
+     - 0.20
+     - 0 of 20
+   * - ff_cold
+     - 0.088 to 1.23
+     - 0.30
+     - 1 of 20
+
+The sample over the limit is sample 9, whose gain at 240 kHz is -25.33 dB against
+-24.10 and at 10 kHz -0.64 dB. At tt the probe decks put most of the spread on
+the OTAs' output common-mode error, which is still open (see the design failures,
+"Response spread under mismatch" and "OTA common-mode accuracy"). The ff_cold
+samples were not probed.

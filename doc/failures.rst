@@ -80,14 +80,115 @@ dragged up so that the input pair was off. Four small lvt devices from the tail,
 driven by the reference inputs, now pass tail current into both first-stage outputs
 whenever the pair turns off.
 
+Response spread under mismatch
+------------------------------
+Mismatch had only been run on the offset. The first run of the ``filter``
+testbench with 20 samples at tt gave a worst response error of 0.96 dB (sample 9,
+240 kHz at -25.06 dB against -24.10) and 0.23 dB sigma. To find the cause we reran
+each sample's own netlist and seed in probe decks that tune Vc on the AC response
+and read the gains at 10, 60 and 240 kHz there. They agree with the transient
+within 0.15 dB. Two things set the spread:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Probe run on the 20 samples
+     - 240 kHz gain, sigma (dB)
+     - Worst response error (dB)
+   * - every device mismatched
+     - 0.38
+     - 1.11
+   * - mismatch only in the OTAs
+     - 0.38
+     - 1.16
+   * - each OTA's output common mode moved onto the input's by its CMFB reference
+     - 0.17
+     - 0.53
+   * - mismatch only in the OTAs' four start-up devices
+     - 0.18
+     - 0.43
+   * - start-up devices matched, common mode moved as above
+     - 0.007
+     - 0.07
+
+The bank's fingers, the bias block and the wake-up control add nothing that
+shows. The OTA common-mode error (next entry) shifts the overdrive of every
+resistor on its nodes, which moves the DC gain (R3 against R1) and Q. The start-up
+devices have their gates on rp and rn, which carry the filter input, so a mismatch
+between them feeds a small copy of the input into the first stage. In the
+stopband, where the output is 24 dB down, that copy is large enough to see.
+
+The start-up devices are now W 1 L 4 in place of W 0.5 L 2. That keeps their
+current, and with it the strength that breaks the latch, and halves their
+threshold mismatch. Their share of the 240 kHz spread fell from 0.18 to 0.09 dB
+sigma (probe decks on the samples of the sign-off run). W 4 L 16 would have
+quartered it, but its gate capacitance on the tail cost 21 deg of common-mode
+margin in OTA2 (``ota_loop`` at ff_cold). With the change, ``filter`` with 20
+samples gives 0.85 dB worst and 0.20 dB sigma at tt, and 1.23 dB worst at
+ff_cold (see the crossings).
+
 OTA common-mode accuracy
 ------------------------
-The CMFB's sense currents go into a diode, so a current mismatch between tail and
-loads appears directly as output common-mode error: 7.2 mV sigma per OTA at tt
-(``ota_dc``, 20 samples), and up to 22 mV at ff_hot with the outputs 150 mV apart.
-A second cut added a slow trim loop with its own integrating node and reached
-0.62 mV of systematic error, but its start-up grew to more than 6 us, so it was
-not taken. This is still open.
+The CMFB's sense currents go into a diode, so every current error between the
+tail and the loads appears as output common-mode error, divided by the sense gm
+times the steering ratio (about 17 uS). ``ota_dc`` with 20 samples at tt gives
+5.4 mV sigma per OTA, and with the outputs 150 mV apart the systematic error
+reaches 22 mV at ff_hot. Probe decks on those samples that keep the mismatch of
+one device group at a time split the sigma as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatched group
+     - Common-mode error, sigma (mV)
+   * - tail and its bias diode
+     - 3.2
+   * - load bias (four source units and four diodes)
+     - 3.1
+   * - CMFB tails
+     - 2.0
+   * - CMFB diodes
+     - 1.8
+   * - CMFB pairs
+     - 1.5
+   * - steered loads
+     - 0.65
+   * - fixed loads
+     - 0.36
+   * - input pair, start-up devices, output stages
+     - below 0.05
+
+Most of it is the mismatch of the W 5 L 2 pfet source units, which only a larger
+sense gm times steering ratio or larger units can reduce. The following were
+tried and are not in the cell:
+
+* A second, slow CMFB amplifier with large lvt pairs, integrating onto the gate of
+  a small sink on cx. It reached 0.1 to 0.7 mV of systematic error with the
+  outputs together (``ota_dc``), but the operating point needed ngspice's
+  pseudo-transient fallback at most corners and failed outright at some (ff_cold
+  in one sizing, tt, ss_cold and ss_hot in another). With its capacitor on vss it
+  took 5.9 to 8.7 us to start (``ota_power``). Returning the capacitor to cy, so
+  that the integrator starts near its operating point, brought that to 3.2 to
+  5.5 us but left 38 deg of common-mode margin at ff_cold (``ota_loop``). A
+  10 MOhm resistor across the capacitor let tt converge, not ss_cold or ff_cold,
+  and left 27 deg. The earlier trim loop with its own integrating node started too
+  slowly as well (more than 6 us).
+* A mirror-loaded CMFB amplifier into cx with a series R and C, which makes the
+  common-mode loop proportional and integral. It failed to converge in the same
+  way, and in one case the pseudo-transient operating point ended with the
+  capacitor 108 mV off its DC value, which is a wrong answer without an error.
+* W 10 L 4 units for the tail, the load bias and the CMFB tails, with the output
+  stages on short units. This gave 3.1 to 3.4 mV sigma (``ota_dc``, 20 samples
+  at tt) and a worst response error of 0.61 dB at ff_cold (``filter``, 20
+  samples), but the larger gate area on ib slowed the OTA start-up from 2.2 to
+  3.8 us (``ota_power`` at tt), and the wake-up at ff_cold no longer settled
+  within the 45 us of the ``wake`` testbench. W 7 L 2.8 units (start-up 2.5 us)
+  failed it too.
+* CMFB pairs of twice the width. They gave 5.0 mV sigma and a larger error with the
+  outputs apart (27 mV at ff_hot), because the pairs leave their linear range
+  sooner.
+
+This is still open.
 
 Bias and timer
 --------------
