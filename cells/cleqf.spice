@@ -42,15 +42,15 @@ xc2n2 sd y2n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc2n3 sd y2n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc2n4 sd y2n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* neutralization of the R1 and R3 feedthrough, 10 um plates of about 200 fF
-* The large coupling plate on the signal end of R1 and R3 couples through the
+* neutralization of the R1 and R3 feedthrough, 7 um plates of about 100 fF
+* The larger coupling plate on the signal end of R1 and R3 couples through the
 * gate and channel into the virtual ground, which lifted the 240 kHz response
-* 0.3 dB at tt. The same capacitance from the opposite signal cancels it
-* differentially.
-xcnp1 sa r1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcnp3 sa y2p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcnn1 sb r1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcnn3 sb y2n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 0.1 to 0.4 dB at tt. The same capacitance from the opposite signal cancels it
+* differentially (6, 7 and 8 um tried).
+xcnp1 sa r1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcnp3 sa y2p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcnn1 sb r1p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcnn3 sb y2n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * bias, power-down and wake-up
 xbias ibias pdi pd_b ib1 ib2 itim bias_ok vdd vss bias

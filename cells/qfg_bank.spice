@@ -53,12 +53,15 @@ xdn gate vss vc vc sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 * Every resistor has its end b on a virtual ground, so only the signal end a
 * swings, and the quadratic term cancels when the gate follows n/2 (about
 * 0.58) of a, not half of the two ends' mean. R1 and R3 carry the full input
-* and output swing, so their plate on a is 22 um against 7 um on b. Equal 7 um
+* and output swing, so their plate on a is 12 um against 7 um on b. Equal 7 um
 * plates left R1 close to saturation at full scale with fc at 40 kHz (thd_40k
-* -40.1 dBc at ff_cold), and 24 um already overshoots at ss_hot (thd bench,
-* plate swept 7 to 30 um). R2 and R4 see a quarter of the swing or less and
-* keep equal plates: a large plate there made them store more of v1's
-* start-up transient at the release.
+* -39.7 dBc at ff_cold), and 22 um gave -48.8 dBc. The plate can't be larger
+* because the gates are released with the filter at rest: a DC input applied
+* after the release is then stored as the gates' linear response, while the
+* long-term operating point, with every gate at Vc, bends by about 2% at
+* 100 mV. At 13 um and above the wake-up with 100 mV of DC no longer settles
+* into the 1% band at ff_hot (wake, thd benches, plate swept 7 to 30 um). R2
+* and R4 see a quarter of the swing or less and keep equal plates.
 
 * rst for the compensation devices, after rst_b so that it falls just after the
 * switches open
@@ -73,7 +76,7 @@ xr1p4 inp sa g1p vss qfg_finger
 xr1p5 inp sa g1p vss qfg_finger
 xr1p6 inp sa g1p vss qfg_finger
 xr1p7 inp sa g1p vss qfg_finger
-xca1p g1p inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xca1p g1p inp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcb1p g1p sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xg1p g1p vc rst_b rst vdd vss qfg_gate
 
@@ -85,7 +88,7 @@ xr1n4 inn sb g1n vss qfg_finger
 xr1n5 inn sb g1n vss qfg_finger
 xr1n6 inn sb g1n vss qfg_finger
 xr1n7 inn sb g1n vss qfg_finger
-xca1n g1n inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xca1n g1n inn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcb1n g1n sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xg1n g1n vc rst_b rst vdd vss qfg_gate
 
@@ -127,7 +130,7 @@ xr3p4 outn sa g3p vss qfg_finger
 xr3p5 outn sa g3p vss qfg_finger
 xr3p6 outn sa g3p vss qfg_finger
 xr3p7 outn sa g3p vss qfg_finger
-xca3p g3p outn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xca3p g3p outn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcb3p g3p sa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xg3p g3p vc rst_b rst vdd vss qfg_gate
 
@@ -139,7 +142,7 @@ xr3n4 outp sb g3n vss qfg_finger
 xr3n5 outp sb g3n vss qfg_finger
 xr3n6 outp sb g3n vss qfg_finger
 xr3n7 outp sb g3n vss qfg_finger
-xca3n g3n outp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xca3n g3n outp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcb3n g3n sb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xg3n g3n vc rst_b rst vdd vss qfg_gate
 
