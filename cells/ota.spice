@@ -41,14 +41,19 @@ xkicknp xn rp tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2
 xkicknn xn rn tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed loads, 0.5 uA per unit, L 20 for gm/ID 5 and 60 um2 per side
-xfixp1 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xfixn1 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xfixp2 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xfixn2 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xfixp3 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xfixn3 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xfixp4 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xfixn4 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* W 0.755 rather than 0.75 centres the output common mode on the input's: the
+* CMFB's diode-loaded sense gives only about 8 uS against a load current error,
+* and at W 0.75 the outputs sat 1.9 mV (tt) to 4.0 mV (ff_hot) low with no
+* input. The gates of R1 store that error around the release. Now -2.2 to
+* +0.9 mV over the corners, 0.005 um of W is 1.6 mV.
+xfixp1 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
+xfixn1 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
+xfixp2 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
+xfixn2 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
+xfixp3 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
+xfixn3 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
+xfixp4 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
+xfixn4 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
 
 * load bias: four source units into four diodes of the fixed-load size
 * One unit into one diode took about 2 us to charge the eight load gates after

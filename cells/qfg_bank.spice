@@ -55,13 +55,12 @@ xdn gate vss vc vc sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 * 0.58) of a, not half of the two ends' mean. R1 and R3 carry the full input
 * and output swing, so their plate on a is 12 um against 7 um on b. Equal 7 um
 * plates left R1 close to saturation at full scale with fc at 40 kHz (thd_40k
-* -39.7 dBc at ff_cold), and 22 um gave -48.8 dBc. The plate can't be larger
-* because the gates are released with the filter at rest: a DC input applied
-* after the release is then stored as the gates' linear response, while the
-* long-term operating point, with every gate at Vc, bends by about 2% at
-* 100 mV. At 13 um and above the wake-up with 100 mV of DC no longer settles
-* into the 1% band at ff_hot (wake, thd benches, plate swept 7 to 30 um). R2
-* and R4 see a quarter of the swing or less and keep equal plates.
+* -40.1 dBc at ff_cold, -42.6 at 12 um, -48.6 at 22 um). The plate can't be
+* larger because a tone present at the release is stored on the gates in
+* proportion to it: tone_wake HD2 is -52.2 dBc at ff_cold at 12 um and -46.2 at
+* 22 um (thd and tone_wake benches). R2 and R4 see a quarter of the swing or
+* less and keep equal plates, since a large plate there stores more of v1's
+* start-up transient at the release.
 
 * rst for the compensation devices, after rst_b so that it falls just after the
 * switches open

@@ -72,7 +72,8 @@ The first ``filter`` testbench had its three tones on while the gates were held.
 A gate stores the mean of its terminals at the release, so each resistor kept a
 different error of up to 12 mV and fc moved by almost a factor of two. The tones
 now start after the release. A signal present at the wake-up is a real case
-(the first case of the second review) and is still open.
+(the first case of the second review), which the output feed around the release
+now covers (next entries).
 
 OTA latched with its outputs at vdd
 -----------------------------------
@@ -269,19 +270,22 @@ The own row ``thd_40k`` gave -40.07 dBc at ff_cold against its -40 dBc limit
 saturation at the peaks, not bending smoothly. With equal plates the gate
 follows about 0.45 of the swinging end, while a resistor whose other end is a
 virtual ground needs n/2, about 0.58, to cancel the quadratic term and to put
-the saturation margin equally on both peaks. A 22 um coupling plate on the
-signal end of R1 and R3 (7 um on the virtual-ground end) gives -48.8 dBc at
-ff_cold, and the 80 kHz ``thd`` row improved with it. The same plate on all
-eight gates gave -54.6 dBc, but see the next two entries.
+the saturation margin equally on both peaks. A larger coupling plate on the
+signal end of R1 and R3 (7 um on the virtual-ground end) raises it: 12 um gives
+-42.6 dBc at ff_cold and 22 um -48.6 dBc. The same plate stores more of a tone
+present at the release, so ``tone_wake`` sets the size: its HD2 at ff_cold is
+-52.2 dBc at 12 um and -46.2 dBc at 22 um (limit -50). The plates are 12 um.
+The 22 um plate on all eight gates gave -54.6 dBc, but see the next two entries.
 
 Feedthrough of the large plates
 -------------------------------
 The large plate couples the signal end through the gate and the channel into
 the virtual ground, a capacitor of a few hundred fF across each resistor. With
 22 um plates on all eight gates the 240 kHz point rose 0.4 dB and the response
-error at tt went from 0.07 to 0.40 dB (``filter``). Four MIMs of about 200 fF
-from the opposite signal of R1 and R3 into each virtual ground of OTA1 cancel it
-differentially, and the error at tt is 0.028 dB. With all eight gates
+error at tt went from 0.07 to 0.40 dB (``filter``). Four MIMs from the opposite
+signal of R1 and R3 into each virtual ground of OTA1 cancel it differentially:
+about 200 fF for 22 um plates (error at tt 0.028 dB), and 7 um plates of about
+100 fF for the 12 um plates now used (0.052 dB). With all eight gates
 neutralized the extra capacitance on the virtual grounds lowered the in-place
 unity-gain frequency at ss_hot to 3.73 MHz against the 4 MHz of the ``ugf`` row.
 
@@ -297,32 +301,48 @@ plates, and the wake-up at ff_cold is 15.7 us again.
 
 R1 fed from the outputs around the release
 ------------------------------------------
-Our first cure for a signal present at the wake-up switched each R1 from its pin
-to the output of the same polarity for about 1 us around the release, set by a
-second trip level on the timer capacitor. At DC the output equals the input, and a
-300 kHz blocker reaches the output at about 0.07 of its amplitude. The blocker case
-improved from -41.6 to -51.4 dBc at ff_cold (``blocker``, worst of eight phases, on
-the previous design and on that version). The wake-up with 100 mV of DC input
-failed, however: at ff_cold and ff_hot the output stayed 1.10 mV from its settled
-value, outside the 1% band, for the leak's time constant (``wake``, reported as
-43 us). With that input OTA2's output common mode sits 1.2 mV (ff_cold) and 4.4 mV
-(ff_hot) under the input's (probe decks, operating point), and both R1 gates stored
-half of it, which moves the gain at the small overdrive of the fast corners. The
-tone case also got worse at tt, HD2 from -61.0 to -57.4 dBc (``tone_wake``),
-because R2 to R4 still stored the tone. The cure can come back once OTA2's output
-common mode follows the input's to a few tenths of a millivolt. We built the hold
-at the midpoint instead.
+For about a microsecond around the release each R1 is switched from its pin to
+the output of its own polarity, so the gates store the filter's DC state and
+only about 0.07 of a 300 kHz blocker. The window opens at a second trip level of
+the timer, 1.07 to 1.69 us before rst_b rises, and closes 190 to 540 ns after it
+(``ctl_wake``). Its first version failed ``wakeup`` at ff_cold and ff_hot: with
+100 mV of DC input the output stayed 1.10 mV from its settled value, outside the
+1% band, for the leak's time constant (``wake``, reported as 43 us). OTA2's output
+common mode sat 1.2 mV (ff_cold) to 4.4 mV (ff_hot) under the input's (probe
+decks, operating point), already with no input, and both R1 gates stored it when
+R1 went back from the output to the pin. The error is systematic, from the
+current balance of the first stage, so the fixed loads were widened from W 0.75
+to 0.755. That moves it to -2.2 to +0.9 mV over the corners, and the wake-up is
+15.5 to 15.8 us (``wake``). W 0.76 overshot to +2.5 mV at ss_cold, where the
+wake-up grew to 20 us. Under mismatch the common-mode error has 5.4 mV sigma, so
+the fix holds at the corners only (see the next entry).
 
-Midpoint held too weakly
-------------------------
-While the gates are held, R1's ends are joined and tied to each pin through a poly
-resistor, and that join is also the CMFB reference of both OTAs. With 250 kOhm per
-side the join recovered slowly from the OTA start-up: at the release the virtual
-grounds and the join sat 1.1 and 1.0 mV under their values 2 us later (probe at
-tt), and the R1 and R3 gates stored about -3 mV (``tone_wake`` at tt). The response error at tt rose from 0.065 to 0.21 dB,
-and the retune error at ff_hot from 0.83% to 1.83% (``filter``, ``retune``). With
-50 kOhm per side the response error is 0.060 dB at tt and the retune error 0.41% at
-ff_hot. The pins then see 100 kOhm between them during the reset.
+Wake-up under mismatch
+----------------------
+A scratch row that runs ``wake`` on 10 fixed-seed mismatch samples at tt misses
+the 1% band in 6 of 10 samples with the output feed, and in 5 of 10 with the
+hold at the midpoint described below. In both the gates store the OTAs'
+common-mode and offset errors at the release, which the operating point with
+every gate at Vc does not contain. The locked ``wakeup`` row is judged at the
+corners without mismatch, and this case is listed as open with the OTA
+common-mode accuracy.
+
+Hold at the midpoint
+--------------------
+Before the output feed was centred we built the other cure: while the gates are
+held, R1 is cut from the pins and both its ends are joined and tied to each pin
+through 50 kOhm, so every terminal of the bank sits at the common mode at the
+release (250 kOhm first, which recovered too slowly from the OTA start-up and left
+-3 mV on the R1 and R3 gates). It met the blocker and tone rows (-52.1 dBc at
+ff_cold over eight phases, HD2 -68.6 dBc at ss_cold), but the filter then starts
+from rest at the release. The wake-up became the release plus the 13 us settling
+of an 80 kHz Butterworth, 20.5 to 22.0 us, and the stretch was lost. Worse, a DC
+input applied after the release reaches the gates as their AC response, while the
+long-term operating point, with every gate at Vc, bends by about 2.7% at 100 mV
+at ff_hot. The output stayed 0.89 mV off against a band of 0.97 mV at ff_hot with
+7 um plates, 0.98 mV with 12 um plates, and more with the 22 um plates that
+``thd_40k`` wants (``wake``). The hold fought the linearisation, so the output
+feed was taken instead.
 
 Delay after the release
 -----------------------
@@ -332,27 +352,14 @@ resistor overflowed in Newton iterations ("out of range for ^" in ``tone_wake`` 
 ss_cold), and the fc search of ``retune`` at ff_cold ended at 169 kHz on an
 operating point that had gone wrong. Both cleared once the resistor was gone. A
 W 0.42 / L 20 nfet draining the MIM then stopped the transient of ``ctl_wake`` at
-ss_cold and ss_hot (timestep too small). L 15 gives 180 to 550 ns over the corners.
+ss_cold and ss_hot (timestep too small). L 15 gives 190 to 540 ns over the corners.
 
-Wake-up from rest
------------------
-The filter now starts from rest when R1 returns to the pins, so the wake-up is the
-release plus the settling of an 80 kHz Butterworth to a step (about 13 us to 1%).
-The ``wake`` testbench gives 20.5 us at ff_cold to 22.0 us at ff_hot, against 15.4
-to 15.7 us before, and the 16 us stretch is missed at every corner. We took that
-for the blocker and tone cases (``blocker_wake_thd`` -52.1 dBc at ff_cold,
-``tone_wake`` -68.6 dBc at ss_cold). A DC input applied after the release moves
-the gates by only 0.91 of its change, so the output stays off its long-term value
-until the leak has recovered: 0.33 mV at tt and 0.86 mV at ff_hot against a band of
-0.97 mV (``wake``). At the crossing ff, 1.45 V, 85 C it is 1.30 mV, and the wake-up
-does not finish within the run (``wake`` in ``crossings/crossings.toml``).
-
-No planted fault for the hold
------------------------------
-A fault that leaves R1 on the pins through the reset is the previous design, which
-meets both new rows: -41.6 dBc at ff_cold over eight blocker phases and a tone HD2
-of -61.0 dBc at tt and -70.2 dBc at ss_cold (``blocker``, ``tone_wake``). No short
-testbench catches it, so it is not planted.
+No planted fault for the output feed
+------------------------------------
+A fault that leaves R1 on the pins through the window is the previous design,
+which meets both new rows: -41.6 dBc at ff_cold over eight blocker phases and a
+tone HD2 of -61.0 dBc at tt and -70.2 dBc at ss_cold (``blocker``, ``tone_wake``).
+No short testbench catches it, so it is not planted.
 
 The 22 um plates over the finger row
 ------------------------------------

@@ -6,7 +6,7 @@ vsup vdd 0 {vdd}
 vpd pd 0 0
 iib 0 ibias 0
 xb ibias pdi pd_b ib1 ib2 itim bias_ok vdd 0 bias
-xw pd bias_ok itim rst_b tap_in tap_mid pdi pd_b vdd 0 wake
+xw pd bias_ok itim rst_b tap_in tap_fb pdi pd_b vdd 0 wake
 vl1 vdd ib1 0
 vl2 vdd ib2 0
 

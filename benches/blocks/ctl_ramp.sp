@@ -13,7 +13,7 @@ bib vdd ibias i = {1u} * min(max(1 - v(spd) / {vdd}, 0), 1)
 rib vdd ibias 100meg
 
 xb ibias pdi pd_b ib1 ib2 itim bias_ok vdd 0 bias
-xw pd bias_ok itim rst_b tap_in tap_mid pdi pd_b vdd 0 wake
+xw pd bias_ok itim rst_b tap_in tap_fb pdi pd_b vdd 0 wake
 
 * OTA diode loads
 xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -22,7 +22,7 @@ bib vdd_ref ibias i = {1u} * min(max(1 - v(spd) / {vdd}, 0), 1)
 rib vdd_ref ibias 100meg
 
 xb ibias pdi pd_b ib1 ib2 itimb bias_ok vdd 0 bias
-xw pd bias_ok itim rst_b tap_in tap_mid pdi pd_b vdd 0 wake
+xw pd bias_ok itim rst_b tap_in tap_fb pdi pd_b vdd 0 wake
 vit itim itimb 0
 
 * OTA diode loads
@@ -34,7 +34,7 @@ vi2 vdd_load l2 0
 * wiring and gate loads in the macro
 crst rst_b 0 100f
 ctin tap_in 0 100f
-ctmid tap_mid 0 100f
+ctfb tap_fb 0 100f
 cpdi pdi 0 100f
 cpdb pd_b 0 100f
 cib1 ib1 0 50f
@@ -43,7 +43,7 @@ cok bias_ok 0 20f
 
 .control
 set num_threads=1
-save v(spd) v(pd) v(rst_b) v(tap_in) v(tap_mid) v(bias_ok) v(xw.tcap) i(vsup) i(vi1) i(vi2) i(vit)
+save v(spd) v(pd) v(rst_b) v(tap_in) v(tap_fb) v(bias_ok) v(xw.tcap) i(vsup) i(vi1) i(vi2) i(vit)
 * Cap the step at 20 ns. At the default 1 us step i(vit) reads far off the
 * current that drains the timer capacitor.
 tran 5n 50u 0 20n
@@ -82,12 +82,16 @@ let slope_v_us = vs1 - vs2
 echo "trip_v = $&trip_v"
 echo "slope_v_us = $&slope_v_us"
 
-* R1 back on the pins after the first release
-* Only once the tail has passed, so that every reset switch is open.
+* output feed around the first release
+* It must open before rst_b rises, and R1 must return to the pins only once
+* the tail has passed, so that every reset switch is open.
+meas tran tfb when v(tap_fb)=vh rise=1
 meas tran tpins when v(tap_in)=vh rise=1
-meas tran tmid_end when v(tap_mid)=vh fall=1
+meas tran tfb_end when v(tap_fb)=vh fall=1
+let window_lead_us = (trel - tfb) * 1e6
 let pins_after_ns = (tpins - trel) * 1e9
-let pins_gap_ns = (tpins - tmid_end) * 1e9
+let pins_gap_ns = (tpins - tfb_end) * 1e9
+echo "window_lead_us = $&window_lead_us"
 echo "pins_after_ns = $&pins_after_ns"
 echo "pins_gap_ns = $&pins_gap_ns"
 
@@ -130,16 +134,16 @@ let falls = floor(mean(step lt 0) * (n - 1) + 0.5)
 echo "rst_rises = $&rises"
 echo "rst_falls = $&falls"
 
-* R1 held once for each fall of pd, never in power-down past the edge
-let held = v(tap_mid) gt vh
-let hstep = held[1,n-1] - held[0,n-2]
-let hold_rises = floor(mean(hstep gt 0) * (n - 1) + 0.5)
-echo "hold_rises = $&hold_rises"
-meas tran mid_pd1 max v(tap_mid) from=12.1u to=22u
-meas tran mid_pd2 max v(tap_mid) from=35.1u to=36u
-meas tran mid_pd3 max v(tap_mid) from=38.1u to=39u
-let held_pd_mv = vecmax(vecmax(mid_pd1, mid_pd2), mid_pd3) * 1e3
-echo "held_pd_mv = $&held_pd_mv"
+* one window for each release, never in power-down
+let fed = v(tap_fb) gt vh
+let fstep = fed[1,n-1] - fed[0,n-2]
+let window_rises = floor(mean(fstep gt 0) * (n - 1) + 0.5)
+echo "window_rises = $&window_rises"
+meas tran fb_pd1 max v(tap_fb) from=12.1u to=22u
+meas tran fb_pd2 max v(tap_fb) from=35.1u to=36u
+meas tran fb_pd3 max v(tap_fb) from=38.1u to=39u
+let fed_pd_mv = vecmax(vecmax(fb_pd1, fb_pd2), fb_pd3) * 1e3
+echo "fed_pd_mv = $&fed_pd_mv"
 
 if trel3 < 39u
   set fail = 1
@@ -147,10 +151,13 @@ end
 if rises ne 3
   set fail = 1
 end
-if hold_rises ne 4
+if window_rises ne 3
   set fail = 1
 end
-if held_pd_mv > 100
+if fed_pd_mv > 100
+  set fail = 1
+end
+if window_lead_us <= 0
   set fail = 1
 end
 if pins_after_ns <= 0

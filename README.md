@@ -71,14 +71,14 @@ table in `doc/design_review.rst`.
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.45 to 1.65 V | one supply |
-| inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. From pd falling until 0.2 to 0.6 us after the gates are released, R1 is cut from the pins and held at their common mode (the pins see 100 kOhm between them), so a tone or blocker present at the wake-up leaves no error on the gates, and the filter then settles to the input as to a step. |
+| inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. For about 1 us around the release of the gates (1.1 to 1.7 us before it until 0.2 to 0.5 us after), R1 is fed from the outputs and the pins see no load. A DC input is stored correctly, a 300 kHz blocker present at the wake-up reaches the gates at about 0.07 of its amplitude, and an in-band tone present at the release leaves its HD2 under -55 dBc. |
 | outp, outn | output | common mode equal to the input's | drives 2 pF per side, no resistive load |
 | vc | input | 0.8 V to vdd | tuning voltage, from a DAC of up to 10 kOhm, valid before pd falls, draws leakage only |
 | pd | input | CMOS, active high | power-down, held high while vdd ramps, wake-up runs on its falling edge |
 | ibias | input | 1 uA into the pin | reference current, off while pd is high |
 
 A change of Vc while the filter runs reaches the gates only through the leak, with a
-time constant of about 0.2 ms hot and seconds cold. A pd pulse of at least 1 us applies
+time constant of tens of ms hot and far longer cold (``bank_junction``). A pd pulse of at least 1 us applies
 a new Vc at once.
 
 ## Layout of the repository
