@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and reviewed again later by
-reading the plan against the specification. Each finding below was worked through
+The plan was reviewed before any circuit was designed, reviewed again later by
+reading the plan against the specification, and a third time on the landed
+schematic with review runs. Each finding below was worked through
 as a concrete failing case. The table keeps the case, how bad it was, what we
 changed, and the testbench or run that now covers it. Rows and figures named here
 are those of ``signoff/cleqf.toml``.
@@ -78,8 +79,8 @@ First review
      - The leak's p+ to nwell junctions have an I-V that is not odd, so a
        full-scale 300 kHz blocker pumps the R1 gates down by 19 mV.
      - high
-     - Still open. A balanced leak was tried and dropped (see case 3 below).
-     - not covered yet: the blocker row needs the model (listed in
+     - An opposite n+ junction on each gate (R15 in the third review).
+     - not covered yet: the lasting-blocker row needs the model (listed in
        ``signoff/pending``)
    * - R10
      - A 3 MHz OTA bandwidth costs up to 0.66 dB of the 1 dB response limit.
@@ -110,11 +111,8 @@ Second review
        of opposite gate error on the two R1 gates, which lasts seconds and raises
        the second harmonic to about -37 dBc.
      - high
-     - Still open. The ``filter`` testbench starts its tones after the release,
-       so that its figure is the response of a filter woken correctly.
-     - own row ``blocker_wake_thd`` at one release phase per corner (-41.4 dBc
-       at ff_cold); the worst phase is not searched yet (listed in
-       ``signoff/pending``)
+     - R1 is fed from the outputs around the release (R12 in the third review).
+     - own row ``blocker_wake_thd`` at eight phases of the blocker
    * - 2
      - At an input common mode of 0.40 V the overdrive falls by 58 mV, so fc at
        ss_hot falls to about 75 kHz.
@@ -125,10 +123,9 @@ Second review
      - A lasting blocker lowers the wanted gain by 1.6 dB at ff_cold, since only
        the R1 gates are pumped down.
      - high
-     - Still open. Two leak pfets in series with their nwell floating at the
-       midpoint made the I-V odd, but the well's leakage to substrate pulled the
-       gates up to 149 mV below Vc, and the larger reset switch it needed put
-       34 mV of channel charge on them. The bank keeps the plain leak for now.
+     - Two leak pfets in series with their nwell floating at the midpoint made
+       the I-V odd, but the well's leakage to substrate pulled the gates up to
+       149 mV below Vc. The opposite junction of R15 takes its place.
      - not covered yet: needs the model (listed)
    * - 4
      - If the input common mode settles after the release, every floating gate
@@ -144,3 +141,84 @@ Second review
      - The reset switch is pfet_01v8_lvt.
      - own row ``retune`` (80 to 40 kHz with a 1 us pd pulse), at every corner
        and at the crossings
+
+Third review
+------------
+
+The third review read the landed schematic and made review runs on it. Its
+figures are schematic, without mismatch, unless a row says otherwise. The figures
+under "Covered by" come from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A gate stores the instantaneous mean of its terminals at the release. A
+       full-scale 10 kHz tone present then (fc at 40 kHz) left about 30 mV on the
+       R1 gates and raised HD2 from -104 to -65..-70 dBc, and a 300 kHz blocker
+       gave -41.4 dBc at one phase at ff_cold, about -37 dBc at the worst.
+     - high
+     - For about 1 us around the release each R1 is fed from the output of its
+       own polarity, which equals the input at DC and carries a blocker at about
+       0.07. The window opens at a second trip level of the timer and closes
+       0.2 to 0.5 us after rst_b rises. It first failed ``wakeup`` at the fast
+       corners because R1 stored OTA2's output common-mode error of up to 4.4 mV,
+       so the first stage's fixed loads were centred (W 0.755). Holding R1 at the
+       pins' midpoint through the reset was also built. It met the blocker and
+       tone rows but cost the stretch and left the DC wake-up 0.89 mV off against
+       a 0.97 mV band at ff_hot, worse with larger plates, so it was dropped.
+     - own rows ``blocker_wake_thd`` (eight phases), ``tone_wake``,
+       ``pins_after_release``; locked ``wakeup``; the wake-up under mismatch is
+       listed in ``signoff/pending``
+   * - R12a
+     - Opening R1 only around the release, with the input otherwise connected,
+       leaves the R1 gates 23 mV from the operating point, and the joined R1 ends
+       drift.
+     - high
+     - Not taken.
+     - none
+   * - R13
+     - Mismatch had been run on the offset alone. The response error with 20
+       samples at tt had a worst sample of 1.05 dB.
+     - high
+     - The spread came from each OTA's output common-mode error (5.4 mV sigma)
+       and from the mismatch of the OTA's four start-up devices, whose gates sit
+       on the input. Those are now W 1 / L 4, the input pair is 400 um2 a side,
+       and the output offset sigma fell from 4.45 to 3.36 mV. The common-mode
+       error itself is not cured: larger current sources slowed the start-up past
+       the release, and trim loops did not converge. With 20 samples at ff_cold
+       one sample reaches 1.23 dB.
+     - own rows ``function_mismatch`` (20 samples), ``thd_mismatch`` (10 samples);
+       ff_cold with mismatch in ``doc/crossings.rst``; the common-mode accuracy
+       is listed in ``signoff/pending``
+   * - R14
+     - With fc at 40 kHz the overdrive halves, and THD of 400 mVppd at 10 kHz
+       was -40.2 dBc at ff_cold.
+     - medium
+     - R1 ran into saturation at the peaks because the gate followed only 0.45 of
+       the swinging end against n/2 = 0.58. The signal-end plate of R1 and R3 is
+       12 um (7 um on the virtual-ground end), with about 100 fF from the
+       opposite signal into each virtual ground to cancel the plate's
+       feedthrough. A larger plate stores more of a tone present at the release.
+     - own row ``thd_40k``
+   * - R15
+     - No one-sided junction leak meets 1 dB of lasting-blocker gain shift at
+       ff_cold, where R1's gate sees 45 mV.
+     - high
+     - An off nfet_01v8 (W 0.84 / L 0.15, gate on vss) in an isolated p-well on
+       vc puts an n+ junction on each gate. At Vc = 1.15 V its current at 45 mV
+       is 0.84 to 0.96 of the p+ junctions' at every corner, and the gate's
+       high-pass corner is 2.4 Hz at ff_hot, 10 Hz at 1.3 V, far under 1 kHz.
+       Above about 1.2 V the leak's channel takes over and the ratio falls to 0.01
+       to 0.13 at 1.3 V, where the overdrive is large. The kit's pw2nd diode
+       was tried first and dropped, because its series resistance upset the
+       transients.
+     - ``bank_junction`` and ``bank_gatecap`` in ``benches/blocks/`` at the five
+       corners (outside CI); the lasting-blocker row needs the model (listed)
+
