@@ -1,5 +1,6 @@
 bank gate junctions: p+ of the leak, reset and compensation pfets against the n+ drain
-.param vcm=0.35
+.param vcm=0.35 cgate=1.5p
+.csparam cgate={cgate}
 
 * The currents at 45 mV are attoamps at -20 C, below what ngspice resolves, so
 * each side is fitted as Is (exp(x / n UT) - 1) from two forward points at 150
@@ -62,6 +63,12 @@ foreach vtune 1.15 1.2 1.25 1.3
   let mv_n = slope_n * 1000
   echo "Vc $vtune: p+ Is $&is_p A, n UT $&mv_p mV; n+ Is $&is_n A, n UT $&mv_n mV"
   echo "junction_ratio = $&ratio"
+
+  * small-signal conductance at zero and the high-pass corner of an R1 gate
+  * (cgate from bank_gatecap)
+  let conductance = is_p / slope_p + is_n / slope_n
+  let corner = conductance / (2 * pi * cgate)
+  echo "high_pass_hz = $&corner"
 end
 .endc
 .end
