@@ -38,20 +38,20 @@ SUBSTRATE_STRIP = (-0.6, -0.3)
 # capm. A strap's via stack is unrelated metal3 and must keep 1.34 um from
 # every capm, so a strap takes a wider space than two plates side by side.
 SMALL = 7.0
-LARGE = 22.0
+LARGE = 12.0
 ENCLOSURE = 0.14
 PLATE = SMALL + 2 * ENCLOSURE
 LOWER_CAPM = -0.6
 UPPER_CAPM = 9.2
-PLATE_GAP = 1.3
 STRAP_GAP = 3.0
 STRAP_TOP = 15.0
 
-# band of the 22 um plates above the upper row, clear of every finger, and
-# the substrate strip between them for the latch-up rule at the upper ends
-LARGE_CAPM = 17.8
-TAB = 2.0
-TOP_STRIP = (18.1, 18.4)
+# 12 um plates of R1 and R3 over the upper half of their own fingers
+# A capm keeps 1.34 um from the other plate's metal3, so the plate starts that
+# far above the 7 um plate. It covers the a tracks, so a tab beside the capm
+# carries the vias down to the track.
+LARGE_CAPM = LOWER_CAPM + SMALL + ENCLOSURE + 1.34
+TAB = 1.1
 
 # rows: the upper one as drawn, the lower one mirrored about LOWER_ROW, so
 # that both face the gate network between them with their b tracks
@@ -65,7 +65,7 @@ HEAD = (-5.96, -5.79)
 GATE_LINE = (-7.75, -7.58)
 DNWELL = (-13.63, -9.0)
 HOLE = (-12.6, -10.03)
-RING = (-33.71, 40.54)
+RING = (-33.71, LARGE_CAPM + LARGE + ENCLOSURE + 0.6)
 SUBSTRATE = LOWER_ROW - sum(SUBSTRATE_STRIP) / 2
 
 
@@ -223,19 +223,19 @@ LARGE_PLATES = ("1", "3")
 # mirror swaps p and n fingers, so the p plates and strap lie over the n
 # fingers exactly as the n plates and strap lie over the p fingers. No plate
 # lies over the fingers of another resistor. The distances keep the eight gate
-# cells at least 6.3 um apart. The 7 um plate of R1 and R3 lies outside its
-# strap, the column of R2 and R4 inside it.
-STRAPS = {"1": 4.0, "3": 10.0, "2": 12.0, "4": 9.5}
-
-# tabs from the 22 um plates down to their a tracks, mirrored in the same way
-TABS = {"1": 10.0, "3": 12.0}
+# cells at least 6.3 um apart. A 12 um plate fits outside its strap only with
+# the strap near the middle. R1 has its plates there, but R3 would then crowd
+# the gate cells of R4, so the plates of R3, like those of R2 and R4, lie
+# inside straps near the ends of the fingers.
+STRAPS = {"1": 4.0, "3": 15.0, "2": 12.0, "4": 13.5}
+OUTWARD = ("1",)
 
 # b of R1 and R3 on the upper row joins b of R2 on the lower row left of the gate network
 JOINS = {"sa": 2.0, "sb": 3.2}
 
 
 def draw_row(bank, groups, shift, mirror, span):
-    """One finger row in its own frame; returns each gate's strap and the middle of each resistor, in the bank's x."""
+    """One finger row in its own frame; returns each gate's strap in the bank's x."""
     bank.frame(shift, mirror)
     slot = lambda index: index * PITCH
     own = lambda y: y if mirror is None else mirror - y
@@ -244,7 +244,7 @@ def draw_row(bank, groups, shift, mirror, span):
     # finger row, a dummy at each end
     bank.finger(slot(0), dummy=True)
     index = 1
-    straps, middles, segments = {}, {}, []
+    straps, segments = {}, []
     for number, fingers, top, bottom in groups:
         first = index
         for k in range(2 * fingers):
@@ -257,7 +257,6 @@ def draw_row(bank, groups, shift, mirror, span):
             index += 1
         start, end = slot(first), slot(index)
         middle = (start + slot(index - 1) + 2 * STRIP + WIDTH) / 2
-        middles[number] = middle + shift
         for side in range(2):
             bank.rect("met1", start + 2.0, GATE_BUSES[side] - 0.145, end - 0.2, GATE_BUSES[side] + 0.145)
             segments.append((top[side], TOP_TRACKS[side], start, end - 0.5))
@@ -268,11 +267,22 @@ def draw_row(bank, groups, shift, mirror, span):
             gate = number + "pn"[side]
             strap = middle + sign * STRAPS[number]
             assert start + 2.3 < strap < end - 0.5, f"strap of g{gate} off its bus"
-            beyond = (sign < 0) == (number in LARGE_PLATES)
-            x = (strap - STRAP_GAP / 2 - PLATE if beyond else strap + STRAP_GAP / 2) + ENCLOSURE
+            left_of_strap = (sign < 0) == (number in OUTWARD)
+            edge = strap - STRAP_GAP / 2 if left_of_strap else strap + STRAP_GAP / 2
+            x = (edge - PLATE if left_of_strap else edge) + ENCLOSURE
             tops = [bank.mim(x, LOWER_CAPM, SMALL, BOTTOM_TRACKS[1] - 0.4, LOWER_CAPM)]
             vias = [(BOTTOM_TRACKS[side], x + SMALL * k / 6) for k in (1, 3, 5)]
-            if number not in LARGE_PLATES:
+            if number in LARGE_PLATES:
+                x = edge + ENCLOSURE - (LARGE + 2 * ENCLOSURE if left_of_strap else 0)
+                assert start < x - TAB and x + LARGE + TAB < end, f"plate of g{gate} off its fingers"
+                tops.append(bank.mim(x, LARGE_CAPM, LARGE, LARGE_CAPM, LARGE_CAPM))
+
+                # tab on the side away from the strap
+                side_edge, away = (x, -1) if left_of_strap else (x + LARGE, 1)
+                track = TOP_TRACKS[side]
+                bank.rect("met3", side_edge, track - 0.25, side_edge + away * TAB, track + 0.25)
+                vias += [(track, side_edge + away * offset) for offset in (0.35, 0.85)]
+            else:
                 tops.append(bank.mim(x, UPPER_CAPM, SMALL, UPPER_CAPM, TOP_TRACKS[1] + 0.4))
                 vias += [(TOP_TRACKS[side], x + SMALL * k / 6) for k in (1, 3, 5)]
             for y, point in vias:
@@ -280,11 +290,10 @@ def draw_row(bank, groups, shift, mirror, span):
             for cx, cy in tops:
                 bank.rect("met4", min(cx, strap) - 0.3, cy - 0.3, max(cx, strap) + 0.3, cy + 0.3)
 
-            # strap from the gate cell's stack over the bus to the plates, for R1 and R3 up into the band
-            reach = STRAP_TOP if number not in LARGE_PLATES else LARGE_CAPM + LARGE / 2 + 0.3
+            # strap from the gate cell's stack over the bus to the plates
             low = min(own(GATE_LINE[0] - 0.2), own(GATE_LINE[1] + 0.2))
             bank.stack(strap, GATE_BUSES[side], li=False)
-            bank.rect("met4", strap - 0.3, low, strap + 0.3, reach)
+            bank.rect("met4", strap - 0.3, low, strap + 0.3, STRAP_TOP)
             bank.label("met4", f"g{gate}", strap, GATE_BUSES[side])
             straps[gate] = strap + shift
     last = index
@@ -310,7 +319,7 @@ def draw_row(bank, groups, shift, mirror, span):
         bank.rect("li", left, level - 0.085, slot(0) + 0.165, level + 0.085)
         bank.rect("li", slot(last) + 2.4, level - 0.085, right, level + 0.085)
     bank.frame(0)
-    return straps, middles
+    return straps
 
 
 def build(path):
@@ -320,29 +329,8 @@ def build(path):
     inside = (left + 0.5, right)
 
     # rows, the upper one centred over the lower one
-    upper, middles = draw_row(bank, UPPER, (right - widths[0]) / 2, None, inside)
-    lower, _ = draw_row(bank, LOWER, 0, LOWER_ROW, inside)
-    straps = {**upper, **lower}
-
-    # substrate strip over the upper row
-    bank.tap_strip(inside[0], TOP_STRIP[0], inside[1], TOP_STRIP[1], "psdm")
-
-    # band of the 22 um plates, p and n of each resistor split at its middle
-    # Each plate's top joins its strap, which runs down over the plate into the row.
-    edge = middles["1"] - PLATE_GAP / 2 - LARGE - 2 * ENCLOSURE
-    for number, *_ in UPPER:
-        for side, sign in ((0, -1), (1, 1)):
-            gate = number + "pn"[side]
-            x = edge + ENCLOSURE
-            centre = bank.mim(x, LARGE_CAPM, LARGE, LARGE_CAPM, LARGE_CAPM)
-            assert x + 0.5 < straps[gate] < x + LARGE - 0.5, f"strap of g{gate} off its plate"
-            bank.rect("met4", min(centre[0], straps[gate]) - 0.3, centre[1] - 0.3, max(centre[0], straps[gate]) + 0.3, centre[1] + 0.3)
-            tab = middles[number] + sign * TABS[number]
-            assert x + TAB < tab < x + LARGE - TAB, f"tab of g{gate} off its plate"
-            bank.rect("met3", tab - TAB / 2, TOP_TRACKS[0] - 0.4, tab + TAB / 2, LARGE_CAPM)
-            for offset in (-0.5, 0.5):
-                bank.via2(tab + offset, TOP_TRACKS[side])
-            edge += LARGE + 2 * ENCLOSURE + PLATE_GAP
+    straps = draw_row(bank, UPPER, (right - widths[0]) / 2, None, inside)
+    straps.update(draw_row(bank, LOWER, 0, LOWER_ROW, inside))
 
     # joins of sa and sb across the gate network
     for name, x in JOINS.items():
