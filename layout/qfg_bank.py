@@ -28,9 +28,13 @@ END = 0.29
 HEIGHT = 2 * END + GATE
 
 # rows of the terminal and gate buses, in a row's own frame
+# Both gate buses run at the b end, under the plates of the virtual grounds.
+# With the n bus at the a end, under the plates of both signal ends, the n
+# gates of R3 took 1.6 fF more of outp and outn than the p gates did, and HD2
+# rose by 10 dB.
 TOP_TRACKS = (16.45, 17.45)
 BOTTOM_TRACKS = (-0.9, -1.9)
-GATE_BUSES = (1.2, 14.4)
+GATE_BUSES = (1.2, 2.2)
 SUBSTRATE_STRIP = (-0.6, -0.3)
 
 # coupling MIMs
