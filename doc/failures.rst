@@ -232,8 +232,8 @@ on the extracted bank, and with ``--schematic``). Covering the gates with li of 
 made it worse (41 fF to vss), since the extraction does not shield a poly edge
 with li and adds the li's own edge. The fingers are now folded: the three strips
 lie side by side under one poly sheet, which has a third of the field edge. Each
-R1 gate has 20 fF to vss and 8.8 fF to its partner, and the coupling factor is
-0.964 at tt and 0.957 at ss_cold. The bank is now one row, 182.8 x 33.9 um with
+R1 gate then had 20 fF to vss and 8.8 fF to its partner, and the coupling factor
+was 0.964 at tt and 0.957 at ss_cold. The bank became one row, 182.8 x 33.9 um with
 the gate network, in place of a block of about 90 x 64 um.
 
 Slips in the first DRC runs
@@ -367,20 +367,59 @@ to 4 fF of inn, outn and outp on the gates of R2 and R4. HD2 rose from -127 dBc
 on the schematic to -67.7 dBc at tt (``thd``), and to -55.8 dBc at ff_cold with
 fset = 40k. No row failed, but the halves no longer matched.
 
-The bank now has two rows, R1 and R3 above the gate network and R2 and R4
+The bank then got two rows, R1 and R3 above the gate network and R2 and R4
 mirrored below it, with the four 22 um plates in a band of their own above the
 upper row, clear of every finger. Each resistor's plates and straps are
 mirrored about the middle of its fingers, which swaps p and n fingers. Counting
-both signal ends, the parasitic drive of a resistor's p and n gates now differs
-by at most 1.1 fF (R2, in the netlist of the ``bank`` run at ss_cold), against
-6.4 fF for R1 before. HD2 is -89.2 dBc at tt and -80.4 dBc at ff_cold with fset
-= 40k, and THD is within 0.9 dB of the schematic's (``thd`` at tt, ff_cold and
-ss_hot). The bank is 103.5 x 75.0 um (7765 um2), against 182.8 x 35.9 um for
-the single row.
+both signal ends, the parasitic drive of a resistor's p and n gates then
+differed by at most 1.1 fF (R2, in the netlist of the ``bank`` run at ss_cold),
+against 6.4 fF for R1 before. HD2 was -89.2 dBc at tt and -80.4 dBc at ff_cold
+with fset = 40k, and THD was within 0.9 dB of the schematic's (``thd`` at tt,
+ff_cold and ss_hot). That bank was 103.5 x 75.0 um (7765 um2), against
+182.8 x 35.9 um for the single row.
 
 Latch-up distance in the two-row bank
 -------------------------------------
 With the band of plates above the upper row, the ring no longer ran along the
 upper ends of its strips, and Magic found 78 places of n diffusion more than
-15 um from a p tap (LU.2). A substrate strip now runs between the row and the
-band.
+15 um from a p tap (LU.2). A substrate strip ran between the row and the band
+until the band was given up for the 12 um plates (next entry).
+
+The band at 12 um plates
+------------------------
+With the signal-end plates of R1 and R3 cut to 12 um, the band above the upper
+row no longer reached the straps of R3 (the script stops on "strap of g3p off
+its plate"), and it kept 22 um of height for plates that now fit over half of
+their own resistor. A band redrawn for 12 um plates, centred on each resistor,
+gave a bank of 6729 um2 (a patched copy of the script, not kept). The 12 um
+plates now lie over the upper half of their own fingers, 1.34 um above the 7 um
+plates of the b end, and a tab beside each capm carries the vias down to its a
+track. R1 keeps its plates outside its straps. R3 would then have put its gate
+cells among those of R4, so its plates lie inside straps 15 um from its middle,
+and the straps of R4 moved from 9.5 to 13.5 um. The ring runs along the upper
+ends of the strips again, so the band's substrate strip is gone.
+
+Gate bus under the signal-end plates
+------------------------------------
+In the first drawing with the plates over the row, the n gate bus of each
+resistor ran at the a end, under the plates of both signal ends, while the p
+bus ran at the b end. The n gates of R3 then took 5.6 fF of outp and outn
+against 4.0 fF on the p gates (netlist of the ``pex`` check of
+``signoff/qfg_bank.toml``), and HD2 rose to -69.2 dBc at ff_cold with fset =
+40k, against -78.7 dBc for the 12 um band and -103.7 dBc on the schematic
+(``thd``). Taken as its own end less the opposite one, the p and n gates of R3
+differed by 0.77 fF in both drawings. Setting each gate capacitance of R3 to the mean of itself and
+its mirror image in the extracted netlist brought HD2 back to -80.3 dBc, and
+the same for R1 only to -71.2 dBc (edited netlists run by hand). So for R3,
+whose ends are the outputs, the total of both ends on each gate counts as
+well as the difference.
+
+Both gate buses now run at the b end, 1.2 and 2.2 um into the row, under the
+plates of the virtual grounds. Every gate of R1 and R3 has 4.1 fF of its two
+signal ends. HD2 at ff_cold is -79.8 dBc with fset = 40k and -84.6 dBc at
+80 kHz (``thd`` on the extracted bank), and THD is within 0.6 dB of the
+schematic's. The gates of R1 and R3 have 18.0 to 19.4 fF to vss, against 19.4
+to 20.5 fF in the 22 um band, and the coupling row gives 0.95799 at ss_cold
+(``bank``). The bank is 103.5 x 55.1 um (5702 um2) with 552.7 fF of wiring,
+against 7765 um2 and 583.2 fF for the 22 um band (``lvs`` and ``pex`` of
+``signoff/qfg_bank.toml``).
