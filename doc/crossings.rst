@@ -4,8 +4,9 @@ Crossings
 The locked corners pair slow with cold and low supply, and fast with high supply.
 The specification's ranges allow other pairs, so the macro testbenches were run once
 outside CI at five crossings, with ``make crossings`` (configuration
-``crossings/crossings.toml``, schematic, run on 2026-12-24 after the OTA's load-bias
-change). Every figure is from that run.
+``crossings/crossings.toml``, schematic, run on 2026-12-25 with the output feed
+around the release, the 12 um signal-end plates and the centred fixed loads).
+Every figure is from that run.
 
 .. list-table::
    :header-rows: 1
@@ -20,56 +21,64 @@ change). Every figure is from that run.
      - UGF (MHz)
      - Retune error (%)
    * - fs, 1.45 V, -20 C, passives high
-     - 0.017 / 152
-     - 0.14
-     - -59.4
-     - 15.7
-     - 7.8
-     - 83.0 / 75.7
-     - 6.0
-     - 1.2
+     - 0.016 / 152
+     - 0.039
+     - -61.0
+     - 16.3
+     - 7.9
+     - 79.2 / 73.4
+     - 5.8
+     - 1.26
    * - sf, 1.45 V, 85 C, passives low
-     - 2.2 / 162
+     - 2.1 / 162
      - 0.11
-     - -68.8
-     - 15.2
+     - -70.8
+     - 15.5
      - 6.6
-     - 60.3 / 59.1
-     - 4.7
-     - 0.33
-   * - ff, 1.45 V, 85 C, passives low
-     - 1.8 / 170
-     - 0.18
-     - -60.0
-     - 15.5
-     - 6.3
-     - 62.8 / 70.9
+     - 56.9 / 56.1
      - 4.5
-     - 1.0
-   * - ff, 1.65 V, -20 C, passives high
-     - 0.096 / 275
-     - 0.08
-     - -55.8
-     - 15.5
-     - 8.9
-     - 84.4 / 74.0
-     - 6.4
-     - 0.30
-   * - ss, 1.45 V, 85 C, passives low
-     - 0.67 / 131
-     - 0.08
-     - -70.6
-     - 15.2
-     - 6.3
-     - 59.4 / 59.8
-     - 4.6
+     - 1.65
+   * - ff, 1.45 V, 85 C, passives low
+     - 1.7 / 170
      - 0.16
+     - -67.8
+     - not settled (43)
+     - 6.3
+     - 59.2 / 68.2
+     - 4.5
+     - 1.72
+   * - ff, 1.65 V, -20 C, passives high
+     - 0.092 / 277
+     - 0.027
+     - -58.7
+     - 16.0
+     - 8.9
+     - 80.2 / 71.4
+     - 6.2
+     - 1.05
+   * - ss, 1.45 V, 85 C, passives low
+     - 0.63 / 131
+     - 0.084
+     - -72.6
+     - 15.8
+     - 6.3
+     - 56.2 / 56.8
+     - 4.5
+     - 2.05
 
-Every locked row and every own row that these testbenches print holds at the
-crossings. The lowest phase margin is 59.1 deg (common mode, sf at 85 C), and the
-lowest unity-gain frequency 4.5 MHz (ff at 1.45 V and 85 C). The first run at these
-crossings, before the OTA's load bias was made faster, gave a response error of
-0.87 dB and a retune error of 10.9% at ff, 1.45 V and 85 C (see the design failures).
+Two rows miss at the crossings, and both stand in ``signoff/pending``. At ff,
+1.45 V and 85 C the wake-up with 100 mV of DC input does not settle into its 1%
+band, because OTA2's output common mode sits 3.5 mV under the input's there
+(probe on the operating point) and the R1 gates store it when R1 returns from the
+output to the pin. The fixed loads were centred at the locked corners, and the
+low supply moves the error. At ss, 1.45 V and 85 C with the passives low the
+retune error is 2.05% against 2%. The 40 kHz tone of the ``retune`` testbench is
+present at the release and in band, so part of it is stored on the gates. The
+stretch wake-up (16 us) is also missed at the crossings fs and ff at -20 C. The
+lowest phase margin is 56.1 deg (common mode, sf at 85 C), and the lowest
+unity-gain frequency 4.5 MHz. The previous run at these crossings, before the
+changes for a signal present at the wake-up, gave 15.2 to 15.7 us of wake-up and
+at most 1.2% of retune error.
 
 Mismatch at ff_cold
 -------------------
