@@ -34,11 +34,11 @@ doc/qfg_bank.png: layout/plot.py build/gds/qfg_bank.gds
 	$(PY) layout/plot.py build/gds/qfg_bank.gds $@
 
 # the filter testbench at one corner, with its figures
-sim: tables
+sim: tables layout
 	signoff sim signoff/cleqf.toml filter --corner $(CORNER)
 
 # every configuration, whole
-signoff: tables
+signoff: tables layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; exit $$status
 

@@ -18,8 +18,9 @@ xs3 m2 gate b vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 p
 
 * leak, off with its gate at vdd and its nwell on vc
 * Every junction on the gate returns to vc, so the DC level is Vc to within
-* the leak's own current. Minimum size keeps the high-pass corner at 850 Hz at
-* ff_hot for fc = 80 kHz (bank_leak).
+* the leak's own current. Minimum size keeps the gate's high-pass corner far
+* under the band: 2.4 Hz at ff_hot with Vc = 1.15 V and about 10 Hz at 1.3 V,
+* with the opposite junction (bank_junction, bank_gatecap).
 xleak gate vdd vc vc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * reset switch, lvt so that it still conducts with Vc = 0.8 V

@@ -173,9 +173,10 @@ under "Covered by" come from the CI run named in the README.
        pins' midpoint through the reset was also built. It met the blocker and
        tone rows but cost the stretch and left the DC wake-up 0.89 mV off against
        a 0.97 mV band at ff_hot, worse with larger plates, so it was dropped.
-     - own rows ``blocker_wake_thd`` (eight phases), ``tone_wake``,
-       ``pins_after_release``; locked ``wakeup``; the wake-up under mismatch is
-       listed in ``signoff/pending``
+     - own rows ``blocker_wake_thd`` (eight phases, worst -54.3 dBc at
+       ff_cold), ``tone_wake`` (worst -50.6 dBc at ff_cold),
+       ``pins_after_release`` (at least 200 ns); locked ``wakeup`` (at most
+       15.8 us); the wake-up under mismatch is listed in ``signoff/pending``
    * - R12a
      - Opening R1 only around the release, with the input otherwise connected,
        leaves the R1 gates 23 mV from the operating point, and the joined R1 ends
@@ -190,11 +191,12 @@ under "Covered by" come from the CI run named in the README.
      - The spread came from each OTA's output common-mode error (5.4 mV sigma)
        and from the mismatch of the OTA's four start-up devices, whose gates sit
        on the input. Those are now W 1 / L 4, the input pair is 400 um2 a side,
-       and the output offset sigma fell from 4.45 to 3.36 mV. The common-mode
+       and the output offset sigma fell from 4.45 to 3.38 mV (CI, extracted bank). The common-mode
        error itself is not cured: larger current sources slowed the start-up past
        the release, and trim loops did not converge. With 20 samples at ff_cold
        one sample reaches 1.23 dB.
-     - own rows ``function_mismatch`` (20 samples), ``thd_mismatch`` (10 samples);
+     - own rows ``function_mismatch`` (20 samples, worst 0.53 dB),
+       ``thd_mismatch`` (10 samples, worst -60.4 dBc);
        ff_cold with mismatch in ``doc/crossings.rst``; the common-mode accuracy
        is listed in ``signoff/pending``
    * - R14
@@ -206,7 +208,7 @@ under "Covered by" come from the CI run named in the README.
        12 um (7 um on the virtual-ground end), with about 100 fF from the
        opposite signal into each virtual ground to cancel the plate's
        feedthrough. A larger plate stores more of a tone present at the release.
-     - own row ``thd_40k``
+     - own row ``thd_40k`` (worst -43.2 dBc at ff_cold)
    * - R15
      - No one-sided junction leak meets 1 dB of lasting-blocker gain shift at
        ff_cold, where R1's gate sees 45 mV.

@@ -25,53 +25,70 @@ switch holds it there while the OTAs start after power-down.
 
 ## Results
 
-Every figure below is from the schematic (transistors of the kit with junction areas
-and estimated wire loads, no layout yet). All figures come from one
-run of `.ci/run` on a clean clone (2026-12-24, `signoff run signoff/cleqf.toml`, CI took
-6 minutes on 8 cores), at
-the five corners of `signoff/cleqf.limits.toml`. The worst corner is named.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit
+51b71aa (2026-12-25, CI took 17 minutes on 8 cores), at the five corners of
+`signoff/cleqf.limits.toml`. In every macro testbench the resistor bank is the one
+drawn by `layout/qfg_bank.py` and extracted by Magic (capacitance only); the OTAs, the
+bias, the wake-up control and the input switches are schematics with junction areas
+and estimated wire loads, and the routes between blocks carry estimated loads. The
+status column says "extracted" for figures with the extracted bank. The worst corner
+is named.
 
 | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| fc with Vc = 0.8 V | at most 40 kHz | 0.26 kHz | 1.75 kHz (ff_hot) | met, schematic |
-| fc with Vc = vdd | at least 80 kHz | 190 kHz | 103 kHz (ss_hot) | met, schematic |
-| fc with Vc = vdd, input common mode 0.30 and 0.40 V | at least 80 kHz | 170 kHz | 91.2 kHz (ss_hot, 0.40 V) | met, schematic |
-| response error at 10, 60 and 240 kHz, fc = 60 kHz | at most 1 dB | 0.065 dB | 0.12 dB (ff_hot) | met, schematic |
-| the same, input common mode 0.30 and 0.40 V | at most 1 dB | 0.073 dB | 0.20 dB (ff_hot, 0.30 V) | met, schematic |
-| THD, 400 mVppd at 10 kHz, fc = 80 kHz | at most -40 dBc (stretch -50) | -62.5 dBc | -52.2 dBc (ff_cold) | met, schematic |
-| THD as above, woken under a full-scale 300 kHz blocker | at most -40 dBc | -50.0 dBc | -41.4 dBc (ff_cold) | met at one release phase, schematic |
-| output noise, 100 Hz to 500 kHz, fc = 60 kHz | at most 150 uVrms | 81 uVrms | 93 uVrms (ff_hot) | met, schematic |
-| active power at 1.55 V | at most 75 uW | 65.0 uW | | met, schematic |
-| power-down supply current | at most 200 nA | 15.7 nA | 18.0 nA (ff_hot) | met, schematic |
-| input-pin current in power-down | at most 200 nA | 0.05 nA | 0.24 nA (ff_hot) | met, schematic |
-| wake-up to 1% with 100 mV DC input, fc = 80 kHz | at most 25 us (stretch 16) | 15.4 us | 15.7 us (ff_cold) | met, schematic |
-| release of the gates after pd falls | at least 4 us | 7.5 us | 7.0 us (ff_hot) | met, schematic |
-| output offset sigma, 50 samples | at most 5 mV | 4.45 mV | | met, schematic |
-| phase margin, differential loops | at least 45 deg | 73.7 deg | 63.7 deg (ff_hot) | met, schematic |
-| phase margin, common-mode loops | at least 45 deg | 67.0 deg | 62.7 deg (ff_cold) | met, schematic |
-| unity-gain frequency in place | at least 4 MHz | 5.2 MHz | 4.56 MHz (ss_hot) | met, schematic |
-| OTA tail headroom | at least 50 mV | 547 mV | 325 mV (ss_cold) | met, schematic |
-| 10 kHz gain error after a supply ramp with pd low | at most 0.2 dB | 0.019 dB | 0.037 dB (ff_cold, 1 ms) | met, schematic |
-| fc error after a 1 us pd pulse retunes 80 to 40 kHz | at most 2% | 0.39% | 0.83% (ff_hot) | met, schematic |
-| model's fc against the transistors | at most 5% | 0.61% | 2.1% (ff_hot) | met, model against schematic |
-| model's fc with Vc = 0.8 V / vdd | at most 40 / at least 80 kHz | 0.24 / 190 kHz | 1.56 (ff_hot) / 99 kHz (ss_hot) | met, model |
+| fc with Vc = 0.8 V | at most 40 kHz | 0.25 kHz | 1.66 kHz (ff_hot) | met, extracted |
+| fc with Vc = vdd | at least 80 kHz | 191 kHz | 103 kHz (ss_hot) | met, extracted |
+| fc with Vc = vdd, input common mode 0.30 and 0.40 V | at least 80 kHz | 172 kHz (0.40 V) | 91.2 kHz (ss_hot, 0.40 V) | met, extracted |
+| response error at 10, 60 and 240 kHz, fc = 60 kHz | at most 1 dB | 0.015 dB | 0.058 dB (ff_hot) | met, extracted |
+| the same, input common mode 0.30 and 0.40 V | at most 1 dB | 0.034 dB (0.40 V) | 0.065 dB (ff_hot, 0.30 V) | met, extracted |
+| the same, 20 fixed-seed mismatch samples | at most 1 dB each | worst sample 0.53 dB | tt only in CI | met at tt, extracted; ff_cold reaches 1.23 dB in one sample (crossings, schematic) |
+| THD, 400 mVppd at 10 kHz, fc = 80 kHz | at most -40 dBc (stretch -50) | -66.3 dBc | -55.1 dBc (ff_cold) | met with the stretch, extracted |
+| the same, fc = 40 kHz | at most -40 dBc | -56.0 dBc | -43.2 dBc (ff_cold) | met, extracted |
+| the same, fc = 80 kHz, 10 fixed-seed mismatch samples | at most -40 dBc each | worst sample -60.4 dBc | tt only | met, extracted |
+| THD as above, woken under a full-scale 300 kHz blocker, worst of 8 release phases | at most -40 dBc | -64.8 dBc | -54.3 dBc (ff_cold) | met, extracted |
+| HD2 of a full-scale 10 kHz tone present at the release, fc = 40 kHz | at most -50 dBc | -57.8 dBc | -50.6 dBc (ff_cold) | met, extracted |
+| output noise, 100 Hz to 500 kHz, fc = 60 kHz | at most 150 uVrms | 80 uVrms | 91 uVrms (ff_hot) | met, extracted |
+| active power at 1.55 V | at most 75 uW | 65.0 uW | | met, extracted |
+| power-down supply current | at most 200 nA | 15.8 nA | 20.2 nA (ff_hot) | met, extracted |
+| input-pin current in power-down | at most 200 nA | 0.055 nA | 0.26 nA (ff_hot) | met, extracted |
+| wake-up to 1% with 100 mV DC input, fc = 80 kHz | at most 25 us (stretch 16) | 15.5 us | 15.8 us (ff_cold) | met with the stretch, extracted |
+| release of the gates after pd falls | at least 4 us | 7.5 us | 7.1 us (ff_hot) | met, extracted |
+| pins reconnected after the release | at least 50 ns | 333 ns | 200 ns (ff_cold) | met, extracted |
+| output offset sigma, 50 samples | at most 5 mV | 3.38 mV | | met, extracted |
+| phase margin, differential loops | at least 45 deg | 69.7 deg | 59.7 deg (ff_hot) | met, extracted |
+| phase margin, common-mode loops | at least 45 deg | 64.2 deg | 59.6 deg (ff_cold) | met, extracted |
+| unity-gain frequency in place | at least 4 MHz | 5.0 MHz | 4.34 MHz (ss_hot) | met, extracted |
+| OTA tail headroom | at least 50 mV | 558 mV | 335 mV (ss_cold) | met, extracted |
+| 10 kHz gain error after a supply ramp with pd low | at most 0.2 dB | 0.029 dB | 0.057 dB (ff_hot, 100 us) | met, extracted |
+| fc error after a 1 us pd pulse retunes 80 to 40 kHz | at most 2% | 0.94% | 1.20% (ff_hot) | met, extracted |
+| model's fc against the transistors | at most 5% | 0.68% | 1.53% (ss_cold) | met, model against extracted |
+| model's fc with Vc = 0.8 V / vdd | at most 40 / at least 80 kHz | 0.24 / 191 kHz | 1.56 (ff_hot) / 99 kHz (ss_hot) | met, model |
 
-That run ends with SIGNOFF PASS for `signoff/cleqf.toml`, which judges the schematic.
-The drawn bank, its extraction and the datasheet are not built yet, and
-`signoff/pending` lists them with the review cases that are still open. The offset
-has the least margin (4.45 against 5 mV).
+The bank alone (`signoff/qfg_bank.toml`, same run): DRC clean in KLayout and Magic,
+LVS matched by netgen (236 devices, 14 ports), 552.7 fF of extracted wiring, an area
+of 5702 um2 (103.5 by 55.1 um), and the gate coupling ratio of the R1 gate 0.958
+(ss_cold) to 0.971 against at least 0.953.
+
+That run ends with SIGNOFF PASS for both `signoff/cleqf.toml` and
+`signoff/qfg_bank.toml`. What is not met or not built yet stands in
+`signoff/pending`: the lasting-blocker gain shift and the model's distortion, noise
+and offset (not built yet), the OTAs' common-mode accuracy under mismatch, the
+response under mismatch at ff_cold, the wake-up under mismatch and at one crossing,
+the retune at one crossing, and the datasheet. The thinnest margins in CI are the
+tone present at the release (-50.6 against -50 dBc at ff_cold) and the stretch
+wake-up (15.8 against 16 us).
 
 The tuning curve is steep: at tt fc goes from 40 to 80 kHz as Vc goes from about
 1.09 to 1.21 V. Runs at process and supply crossings outside CI are kept in
 `doc/crossings.rst`, the design failures in `doc/failures.rst` and the review
-table in `doc/design_review.rst`.
+table in `doc/design_review.rst`. The drawn bank is shown in `doc/qfg_bank.png`.
 
 ## Pins
 
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.45 to 1.65 V | one supply |
-| inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. For about 1 us around the release of the gates (1.1 to 1.7 us before it until 0.2 to 0.5 us after), R1 is fed from the outputs and the pins see no load. A DC input is stored correctly, a 300 kHz blocker present at the wake-up reaches the gates at about 0.07 of its amplitude, and an in-band tone present at the release leaves its HD2 under -55 dBc. |
+| inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. For about 1 us around the release of the gates (1.1 to 1.7 us before it until 0.2 to 0.5 us after), R1 is fed from the outputs and the pins see no load. A DC input is stored correctly, a 300 kHz blocker present at the wake-up reaches the gates at about 0.07 of its amplitude, and a full-scale 10 kHz tone present at the release leaves its HD2 at -50.6 dBc or better (ff_cold, fc = 40 kHz), since the R2 to R4 gates still store part of it. |
 | outp, outn | output | common mode equal to the input's | drives 2 pF per side, no resistive load |
 | vc | input | 0.8 V to vdd | tuning voltage, from a DAC of up to 10 kOhm, valid before pd falls, draws leakage only |
 | pd | input | CMOS, active high | power-down, held high while vdd ramps, wake-up runs on its falling edge |
@@ -86,27 +103,29 @@ a new Vc at once.
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file: `qfg_bank`, `ota`, `bias`, `wake`, `insel`, and the top `cleqf` |
+| layout/ | `qfg_bank.py`, the gdstk script that draws the bank into `build/gds/qfg_bank.gds`, and `plot.py`, which draws its PNG |
 | benches/ | ngspice testbenches of the whole macro, and block testbenches in `benches/blocks/` |
 | model/ | the numpy and scipy model of fc(Vc), with parameters from block simulations, and its command testbench |
 | tables/ | gm/ID and inverter delay decks, and `build.py`, which builds the tables from the kit's models |
 | crossings/ | configuration of the crossing runs, `make crossings` |
-| signoff/ | sign-off configuration, the copy of the locked limits, and `pending` |
+| signoff/ | sign-off configurations (`cleqf.toml`, the macro; `qfg_bank.toml`, the drawn bank alone), the copy of the locked limits, and `pending` |
 | tests/ | pytest for the project's own measurement code, `cases/`, `fixtures/`, `faults/` |
-| doc/ | design review table, design failures |
+| doc/ | design review table, design failures, crossings, the plot of the drawn bank |
 
 ## Running
 
 The project needs `signoff`, the sign-off command installed on this machine, together
 with ngspice, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a run
 whose last line reads SIGNOFF PASS is signed off. The configuration `signoff/cleqf.toml`
-judges the schematic, and its run passes. The parts that no configuration judges yet
-(the drawn bank with its own configuration of kind analog, the datasheet) and the
-review cases that are still open stand in `signoff/pending`, with their reasons.
+judges the macro with the extracted bank, and `signoff/qfg_bank.toml` judges the drawn
+bank alone (DRC, LVS, extraction and its coupling row). The parts not built yet (the
+model's distortion, noise and offset, the datasheet) and the review cases that are
+still open stand in `signoff/pending`, with their reasons.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make sim     # builds the tables, then runs the filter testbench at tt and prints its figures
+make sim     # builds the tables and draws the bank, then runs the filter testbench at tt and prints its figures
 make test    # builds the Python environment and runs the tests
 ```
 
