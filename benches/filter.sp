@@ -21,36 +21,12 @@ xdut inp inn outp outn vc pd ibias vdd 0 cleqf
 set num_threads=1
 save outp outn inp inn vdd
 
-* Vc for fc = 60 kHz, bisection on the awake AC response
 set target = 60e3
-set lo = 0.8
-op
-let supply = v(vdd)
-set hi = "$&supply"
-repeat 14
-  let middle = ($lo + $hi) / 2
-  set vtune = "$&middle"
-  alter vvc dc = $vtune
-  ac dec 40 1k 1meg
-  let response = db(v(outp) - v(outn))
-  meas ac g0 find response at=1k
-  let level = g0 - 3.0103
-  meas ac fc when response=$&level fall=1
-  if fc < $target
-    set lo = "$vtune"
-  else
-    set hi = "$vtune"
-  end
-  set fcfound = "$&fc"
-  destroy
-end
-let miss = abs($fcfound / $target - 1)
-if miss > 0.005
-  echo "error: fc search ended at $fcfound Hz"
-  quit 1
-end
-echo "vc_tuned_v = $vtune"
+.endc
 
+.include benches/fc_search.inc
+
+.control
 * wake, settle, then ten whole 240 kHz periods and one 10 kHz period
 tran 20n 160u 60u 20n
 linearize v(outp) v(outn) v(inp) v(inn)

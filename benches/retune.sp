@@ -15,40 +15,20 @@ xdut inp inn outp outn vc pd ibias vdd 0 cleqf
 set num_threads=1
 save outp outn inp inn vdd
 
-* Vc for each target, bisection on the awake AC response
-op
-let supply = v(vdd)
-foreach target 80e3 40e3
-  set lo = 0.8
-  set hi = "$&supply"
-  repeat 14
-    let middle = ($lo + $hi) / 2
-    set vtune = "$&middle"
-    alter vvc dc = $vtune
-    ac dec 40 1k 1meg
-    let response = db(v(outp) - v(outn))
-    meas ac g0 find response at=1k
-    let level = g0 - 3.0103
-    meas ac fc when response=$&level fall=1
-    if fc < $target
-      set lo = "$vtune"
-    else
-      set hi = "$vtune"
-    end
-    set fcfound = "$&fc"
-    destroy
-  end
-  let miss = abs($fcfound / $target - 1)
-  if miss > 0.005
-    echo "error: fc search for $target Hz ended at $fcfound Hz"
-    quit 1
-  end
-  if $target = 80e3
-    set vc80 = "$vtune"
-  else
-    set vc40 = "$vtune"
-  end
-end
+set target = 80e3
+.endc
+
+.include benches/fc_search.inc
+
+.control
+set vc80 = "$vtune"
+set target = 40e3
+.endc
+
+.include benches/fc_search.inc
+
+.control
+set vc40 = "$vtune"
 echo "vc_80k_v = $vc80"
 echo "vc_40k_v = $vc40"
 

@@ -23,35 +23,12 @@ iz2n 0 outn dc 0 ac 0
 set num_threads=1
 save outp outn vdd o1p o1n v1p v1n o2p o2n vz1p#branch vz1n#branch vz2p#branch vz2n#branch
 
-* Vc for fc = 80 kHz, bisection on the awake AC response
 set target = 80e3
-set lo = 0.8
-op
-let supply = v(vdd)
-set hi = "$&supply"
-repeat 14
-  let middle = ($lo + $hi) / 2
-  set vtune = "$&middle"
-  alter vvc dc = $vtune
-  ac dec 40 1k 1meg
-  let response = db(v(outp) - v(outn))
-  meas ac g0 find response at=1k
-  let level = g0 - 3.0103
-  meas ac fc when response=$&level fall=1
-  if fc < $target
-    set lo = "$vtune"
-  else
-    set hi = "$vtune"
-  end
-  set fcfound = "$&fc"
-  destroy
-end
-let miss = abs($fcfound / $target - 1)
-if miss > 0.005
-  echo "error: fc search ended at $fcfound Hz"
-  quit 1
-end
-echo "vc_tuned_v = $vtune"
+.endc
+
+.include benches/fc_search.inc
+
+.control
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 
