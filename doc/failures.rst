@@ -189,6 +189,22 @@ tried and are not in the cell:
 * CMFB pairs of twice the width. They gave 5.0 mV sigma and a larger error with the
   outputs apart (27 mV at ff_hot), because the pairs leave their linear range
   sooner.
+* Every first-stage load steered by the CMFB. A diode-loaded CMFB turns a
+  common-mode volt into a steered current of about the steered current times half
+  the sense gm/ID, so the fixed loads and their bias were removed and six
+  steered units a side carried all 3 uA, with the CMFB tails doubled and then
+  doubled again to keep the cx pole up. The scratch runs were schematic, on the
+  OTA alone: ``ota_dc`` with 20 fixed-seed samples at tt, and ``ota_loop`` at tt,
+  ss_cold and ff_hot. The sigma fell from 5.2 to 3.4 mV, and to 3.2 mV with the
+  larger tails, but OTA2's common-mode margin fell from 66 to 36 deg at tt, and to
+  45 deg at ff_hot with the larger tails, because the loop's unity-gain
+  frequency rose from 1.0 to 2.4 MHz and the twelve mirror gates put the cx pole
+  next to it. Mirror units of a quarter of the area restored 64 deg but gave
+  4.4 mV, since the cx mirror then carries the whole load current with its own
+  mismatch. With the larger tails, ``wake`` on 10 fixed-seed samples at tt
+  (scratch row, schematic) missed in 2 samples against 6 with the cell as it is.
+  What is left is the sense pairs' offset and the cx mirror's mismatch, which
+  no steering ratio reduces, so this was not taken either.
 
 This is still open.
 
@@ -326,6 +342,19 @@ common-mode and offset errors at the release, which the operating point with
 every gate at Vc does not contain. The locked ``wakeup`` row is judged at the
 corners without mismatch, and this case is listed as open with the OTA
 common-mode accuracy.
+
+Wake-up at the crossing ff, 1.45 V, 85 C
+----------------------------------------
+At this crossing ``wake`` (crossings configuration, schematic) ends 43 us, that
+is, outside its band at the end of the run. With the fixed loads at W 0.757 in
+place of 0.755 the single OTA's common-mode error there moved from -3.0 to
+-2.0 mV (``ota_dc`` at 0.35 V, schematic), with -0.3 to +1.5 mV at the locked
+corners, and ``wake`` still held at the five locked corners (15.4 to 15.7 us),
+but at the crossing the output still ended 17 uV beyond the 0.98 mV band at
+45 us. The worst gate sat 7 to 14 mV from Vc 20 us after the release at every
+corner, so the stored error is more than OTA2's common mode, and the error then
+decays with the leak's time constant, far longer than the run. The loads stay
+at W 0.755 and the case is listed.
 
 Hold at the midpoint
 --------------------

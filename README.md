@@ -98,6 +98,24 @@ A change of Vc while the filter runs reaches the gates only through the leak, wi
 time constant of tens of ms hot and far longer cold (``bank_junction``). A pd pulse of at least 1 us applies
 a new Vc at once.
 
+## Views
+
+| View | Path | Notes |
+|---|---|---|
+| schematic | `cells/*.spice` | hand-written SPICE, one block a file, top `cells/cleqf.spice` |
+| layout | `layout/qfg_bank.py` | gdstk script of the resistor bank, writes `build/gds/qfg_bank.gds` (`make layout`) |
+| extracted netlist | `build/signoff/qfg_bank/netlists/qfg_bank.spice` | written by `signoff run signoff/qfg_bank.toml` (Magic, capacitance only), never committed |
+| model | `model/cleqf_model.py` | numpy and scipy, parameters from block testbenches at each corner (`model/bench.py`) |
+| testbenches | `benches/*.sp`, `benches/blocks/*.sp` | ngspice decks of the macro and of single blocks |
+| datasheet | [`doc/datasheet.rst`](doc/datasheet.rst) | generated from a CI run's figures by `datasheet/build.py` |
+
+Only the resistor bank is drawn. The OTAs, the bias, the wake-up control and the
+input switches are schematics, and the routes between blocks carry estimated
+loads. The macro has no logic beyond the transistor-level gates of the wake-up
+control (a NOR and inverters, part of its analog timing), so there is no RTL, no
+OpenROAD flow and no logic fault. Those gates act in every macro testbench as
+transistors.
+
 ## Layout of the repository
 
 | Folder | Contents |
