@@ -348,7 +348,7 @@ Wake-up at the crossing ff, 1.45 V, 85 C
 At this crossing ``wake`` (crossings configuration, schematic) ends 43 us, that
 is, outside its band at the end of the run. With the fixed loads at W 0.757 in
 place of 0.755 the single OTA's common-mode error there moved from -3.0 to
--2.0 mV (``ota_dc`` at 0.35 V, schematic), with -0.3 to +1.5 mV at the locked
+-2.0 mV (``ota_dc`` at 0.35 V, schematic), with -1.1 to +1.5 mV at the locked
 corners, and ``wake`` still held at the five locked corners (15.4 to 15.7 us),
 but at the crossing the output still ended 17 uV beyond the 0.98 mV band at
 45 us. The worst gate sat 7 to 14 mV from Vc 20 us after the release at every
