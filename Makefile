@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv tables layout plot sim signoff test clean crossings blocks
+.PHONY: all venv tables layout plot sim signoff test clean crossings blocks datasheet FORCE
 
 all: tables layout
 
@@ -60,3 +60,23 @@ crossings: tables
 BENCH ?= bank_junction
 blocks: tables
 	signoff sim benches/blocks/blocks.toml $(BENCH)
+
+# datasheet from a CI run's build folder, with its curve runs (two at a time)
+# make datasheet RUN=build/ci_run NAME="51b71aa (2026-12-25)"
+DATASHEET_CURVES := thd_level@ff_cold thd_level@tt thd_setting@ff_cold thd_setting@tt \
+  response@tt noise_density@tt wake_wave@tt
+datasheet: venv layout
+	@test -n "$(RUN)" -a -n "$(NAME)" || { echo "usage: make datasheet RUN=FOLDER NAME='COMMIT (DATE)'"; exit 1; }
+	@mkdir -p build/datasheet
+	@$(MAKE) --no-print-directory -j2 $(DATASHEET_CURVES:%=build/datasheet/%.txt)
+	$(PY) datasheet/generate.py $(RUN) "$(NAME)" --curves build/datasheet \
+	  --curves-name "$$(git describe --always --dirty --abbrev=7), $$(date -u +%F)"
+
+build/datasheet/%.txt: FORCE
+	@rm -rf build/datasheet/$(subst @,_,$*)
+	@echo "curve run $*"; start=$$(date +%s); \
+	signoff sim datasheet/datasheet.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
+	  --out build/datasheet/$(subst @,_,$*) > $@ 2>&1 || { tail -n 20 $@; exit 1; }; \
+	echo "$* took $$(( $$(date +%s) - start )) s" | tee -a $@
+
+FORCE:

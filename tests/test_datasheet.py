@@ -1,0 +1,236 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "datasheet"))
+import generate  # noqa: E402
+import cleqf_model  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# values
+
+def test_values_are_read_by_row(tmp_path):
+    path = write(tmp_path / "values.csv", HEADER + "thd,tt,-66.3,dBc,schematic\n"
+                 "thd,ff_cold,-55.1,dBc,schematic\noffset,\"tt, sigma of 50 samples\",3.38,mV,schematic\n")
+    values = generate.read_values(path)
+    assert values["thd"] == [("tt", -66.3, "dBc"), ("ff_cold", -55.1, "dBc")]
+    assert values["offset"] == [("tt, sigma of 50 samples", 3.38, "mV")]
+
+
+@pytest.mark.parametrize("body", [
+    "thd,tt,-66.3,dBc\n",
+    "thd,tt,nan,dBc,schematic\n",
+    "thd,tt,low,dBc,schematic\n",
+    "thd,,-66.3,dBc,schematic\n",
+    "",
+])
+def test_garbled_values_fail(tmp_path, body):
+    with pytest.raises(generate.DatasheetError):
+        generate.read_values(write(tmp_path / "values.csv", HEADER + body))
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(generate.DatasheetError):
+        generate.read_values(tmp_path / "values.csv")
+
+
+def test_corner_of_where():
+    assert generate.corner_of("ss_hot vcm=0.4") == "ss_hot"
+    assert generate.corner_of("tt sample 9") == "tt"
+    assert generate.corner_of("tt, sigma of 50 samples") == "tt"
+    with pytest.raises(generate.DatasheetError):
+        generate.corner_of("fs_cold")
+
+
+# worst and typical
+
+MAX_ROW = {"name": "thd", "max": -40}
+MIN_ROW = {"name": "ugf", "min": 4}
+
+
+@pytest.mark.parametrize("entries", [
+    [("tt", -66.0, "dBc"), ("ff_cold", -55.0, "dBc")],
+    [("ff_cold", -55.0, "dBc"), ("tt", -66.0, "dBc")],
+])
+def test_worst_under_a_max_is_the_largest(entries):
+    assert generate.worst(MAX_ROW, entries)[0] == "ff_cold"
+
+
+@pytest.mark.parametrize("entries", [
+    [("tt", 5.0, "MHz"), ("ss_hot", 4.3, "MHz")],
+    [("ss_hot", 4.3, "MHz"), ("tt", 5.0, "MHz")],
+])
+def test_worst_over_a_min_is_the_smallest(entries):
+    assert generate.worst(MIN_ROW, entries)[0] == "ss_hot"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_typical_is_the_worse_of_two_at_tt(order):
+    entries = [("tt", 5.5, "MHz"), ("tt", 5.0, "MHz"), ("ss_hot", 4.3, "MHz"), ("ff_cold", 6.3, "MHz")][::order]
+    least, typical, greatest, (where, value, _) = generate.summary(MIN_ROW, entries)
+    assert (least, typical, greatest, where, value) == (4.3, 5.0, 6.3, "ss_hot", 4.3)
+    least, typical, greatest, (where, value, _) = generate.summary({"name": "x", "max": 9}, entries)
+    assert (typical, where) == (5.5, "ff_cold")
+
+
+def test_summary_needs_tt_and_a_limit():
+    with pytest.raises(generate.DatasheetError):
+        generate.summary(MIN_ROW, [("ss_hot", 4.3, "MHz")])
+    with pytest.raises(generate.DatasheetError):
+        generate.worst({"name": "x"}, [("tt", 1.0, "V")])
+
+
+def test_limit_text():
+    assert generate.limit_text({"name": "thd", "max": -40}, {"max": -50}) == "≤ -40 (stretch -50)"
+    assert generate.limit_text({"name": "ugf", "min": 4}) == "≥ 4"
+
+
+# netlists
+
+def test_bank_netlist(tmp_path):
+    for corner, text in (("tt", generate.EXTRACTED_BANK), ("ff_cold", generate.EXTRACTED_BANK)):
+        (tmp_path / "thd" / corner).mkdir(parents=True)
+        write(tmp_path / "thd" / corner / "cells.spice", f"* The cells of bench thd\n{text}\n.subckt qfg_bank a\n")
+    assert generate.bank_netlist(tmp_path, "thd") == "extracted"
+
+    write(tmp_path / "thd" / "ff_cold" / "cells.spice", "* qfg_bank\n.subckt qfg_bank a\n")
+    with pytest.raises(generate.DatasheetError):
+        generate.bank_netlist(tmp_path, "thd")
+    (tmp_path / "thd" / "tt" / "cells.spice").unlink()
+    assert generate.bank_netlist(tmp_path, "thd") == "schematic"
+    with pytest.raises(generate.DatasheetError):
+        generate.bank_netlist(tmp_path, "noise")
+
+
+def test_netlist_changes_ignore_comments_and_order(tmp_path):
+    ours = write(tmp_path / "a.spice", "* a\n.subckt ota a b\nm1 a b c d n\n.ends ota\n.subckt bias x\nr1 x 0 1\n.ends\n")
+    theirs = write(tmp_path / "b.spice", ".subckt bias x\n* note\nr1  x 0 1\n.ends\n.subckt ota a b\nm1 a b c d n\n.ends ota\n")
+    assert generate.netlist_changes(ours, theirs) == []
+    write(theirs, ".subckt bias x\nr1 x 0 2\n.ends\n.subckt ota a b\nm1 a b c d n\n.ends ota\n")
+    assert generate.netlist_changes(ours, theirs) == ["bias"]
+    with pytest.raises(generate.DatasheetError):
+        generate.netlist_changes(ours, tmp_path / "missing.spice")
+
+
+# model bench logs
+
+def test_spice_points():
+    text = "fc_error_pct = 0.675\npoint2_vc_v = 1.1\npoint2_fc_spice_khz = 41.1\npoint1_vc_v = 1.0\npoint1_fc_spice_khz = 32.3\n"
+    vc, fc = generate.spice_points(text)
+    assert list(vc) == [1.0, 1.1]
+    assert list(fc) == [32.3, 41.1]
+
+
+@pytest.mark.parametrize("text", [
+    "point1_vc_v = 1.0\npoint1_fc_spice_khz = 32.3\npoint3_vc_v = 1.2\npoint3_fc_spice_khz = 50\n",
+    "point1_vc_v = 1.0\n",
+    "point1_vc_v = 1.0\npoint1_fc_spice_khz = fast\n",
+    "",
+])
+def test_bad_points_fail(text):
+    with pytest.raises(generate.DatasheetError):
+        generate.spice_points(text)
+
+
+def test_tuning_slope_of_a_linear_bank():
+    # G = k (Vc - 0.7) and an ideal OTA: fc is proportional to G, so the slope
+    # is fc / (Vc - 0.7).
+    vc = np.linspace(0.8, 1.6, 161)
+    conductance = 4e-6 * (vc - 0.7) / 0.5
+    bank = cleqf_model.Bank(vc, conductance, conductance / 0.7, conductance, conductance)
+    ota = cleqf_model.Ota(gain=1e12, ugf=1e15)
+    at_one = generate.model_fc(1.0, bank, 8e-12, ota)
+    tuned, slope = generate.tuning_point(bank, 8e-12, ota, at_one)
+    assert tuned == pytest.approx(1.0, abs=1e-5)
+    assert slope == pytest.approx(at_one / 0.3 / 1e6, rel=2e-3)
+    assert slope > 0
+    with pytest.raises(generate.DatasheetError):
+        generate.tuning_point(bank, 8e-12, ota, 10 * at_one)
+
+
+def test_figures_of_a_log():
+    text = "g0 = -0.05\nvc_40k_v = 1.0944\nnote: the gates\nfc_40k_khz = 39.999\nhd2 = -89.49 dBc\n"
+    assert generate.figures_of(text) == {"g0": -0.05, "vc_40k_v": 1.0944, "fc_40k_khz": 39.999, "hd2": -89.49}
+    with pytest.raises(generate.DatasheetError):
+        generate.figures_of("wake_us = soon\n")
+
+
+# curve files
+
+def test_wrdata_columns(tmp_path):
+    path = write(tmp_path / "r.txt", " frequency  gain_db \n 1.0e+03 -5.0e-02 \n 2.0e+03 -6.0e-02 \n")
+    data = generate.read_wrdata(path, ["frequency", "gain_db"])
+    assert list(data["gain_db"]) == [-0.05, -0.06]
+
+
+@pytest.mark.parametrize("text", [
+    " frequency  density \n 1.0e+03 -5.0e-02 \n 2.0e+03 -6.0e-02 \n",
+    " frequency  gain_db \n 1.0e+03 -5.0e-02 \n",
+    " frequency  gain_db \n 1.0e+03 -5.0e-02 \n 2.0e+03 \n",
+    " frequency  gain_db \n 1.0e+03 -5.0e-02 \n 2.0e+03 nan \n",
+    "",
+])
+def test_garbled_wrdata_fails(tmp_path, text):
+    with pytest.raises(generate.DatasheetError):
+        generate.read_wrdata(write(tmp_path / "r.txt", text), ["frequency", "gain_db"])
+
+
+# area
+
+NETLIST = """
+.subckt unit a b vss
+xn a b vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.8
+xc a b sky130_fd_pr__cap_mim_m3_1 w=8 l=3
+.ends unit
+.subckt top a b vss
+xu1 a b vss unit
+xu2 a b vss unit
+xr a b vss sky130_fd_pr__res_high_po w=0.4 l=1.8
+cw a vss 30f
+.ends top
+"""
+
+
+def test_device_areas():
+    blocks = generate.subcircuits(NETLIST)
+    active, mim = generate.device_areas(blocks, "top")
+    # nfet 2.0 x 2.0 twice, resistor 1.0 x 3.0, MIM 10 x 5 twice
+    assert active == pytest.approx(2 * 4.0 + 3.0)
+    assert mim == pytest.approx(2 * 50.0)
+
+
+def test_macro_area_counts_the_bank_as_drawn():
+    netlist = NETLIST + """
+.subckt qfg_bank a
+xq a a a a sky130_fd_pr__nfet_01v8 w=0.5 l=15
+.ends qfg_bank
+.subckt cleqf_open a b vss
+xbank a qfg_bank
+xu a b vss unit
+xc a b sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+.ends cleqf_open
+"""
+    parts = dict(generate.macro_area(generate.subcircuits(netlist), 1000.0))
+    assert parts["qfg_bank, drawn"] == 1000.0
+    assert parts["unit"] == pytest.approx(generate.BLOCK_FACTOR * 4.0 + 50.0)
+    assert parts["integrating and feedthrough MIMs"] == pytest.approx(400.0)
+    assert parts["routes between the blocks"] == pytest.approx(
+        generate.ROUTING * (1000.0 + generate.BLOCK_FACTOR * 4.0 + 50.0 + 400.0))
+
+
+def test_unknown_device_fails():
+    blocks = generate.subcircuits(".subckt top a\nxd a a ideal_opamp\n.ends\n")
+    with pytest.raises(generate.DatasheetError):
+        generate.device_areas(blocks, "top")
+    blocks = generate.subcircuits(".subckt top a\nxd a a sky130_fd_pr__nfet_01v8 l=1\n.ends\n")
+    with pytest.raises(generate.DatasheetError):
+        generate.device_areas(blocks, "top")
