@@ -70,7 +70,7 @@ datasheet: venv layout
 	@mkdir -p build/datasheet
 	@$(MAKE) --no-print-directory -j2 $(DATASHEET_CURVES:%=build/datasheet/%.txt)
 	$(PY) datasheet/generate.py $(RUN) "$(NAME)" --curves build/datasheet \
-	  --curves-name "$$(git describe --always --dirty --abbrev=7), $$(date -u +%F)"
+	  --curves-name "$$(git describe --always --dirty --abbrev=7) ($$(date -u +%F))"
 
 build/datasheet/%.txt: FORCE
 	@rm -rf build/datasheet/$(subst @,_,$*)

@@ -174,12 +174,20 @@ def worst(spec, entries):
 
 
 def summary(spec, entries):
-    """Least, typical (the worst at tt) and greatest value, and the worst entry."""
+    """Least, typical and greatest value, and the worst entry.
+
+    Typical is the worst value at tt, or the median sample of a mismatch row
+    whose every sample is held.
+    """
     typical = [entry for entry in entries if corner_of(entry[0]) == "tt"]
     if not typical:
         raise DatasheetError(f"row {spec['name']} has no value at tt")
     numbers = [entry[1] for entry in entries]
-    return min(numbers), worst(spec, typical)[1], max(numbers), worst(spec, entries)
+    if "samples" in spec and "statistic" not in spec:
+        middle = float(np.median([entry[1] for entry in typical]))
+    else:
+        middle = worst(spec, typical)[1]
+    return min(numbers), middle, max(numbers), worst(spec, entries)
 
 
 def bank_kind(cells):
@@ -279,7 +287,7 @@ def span(entries, unit):
 def worst_text(spec, entries):
     where, value, unit = worst(spec, entries)
     space = "" if unit == "%" else " "
-    return f"{number(value)}{space}{unit} ({where})"
+    return f"{number(value)}{space}{unit} at {where}"
 
 
 def rule_figures(values, rows):
@@ -711,7 +719,8 @@ def curve_section(curves, run_spec, values, out):
         noise_ci=f"{noise_ci:.1f}",
         wake_curve=f"{wake_us:.2f}",
         wake_ci=f"{wake_ci:.2f}",
-        thd_agreement=f"{max(differences):.2f}",
+        thd_agreement=("to the printed digits" if max(differences) < 1e-3
+                       else f"to within {max(differences):.2f} dB"),
     )
 
 

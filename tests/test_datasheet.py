@@ -82,6 +82,13 @@ def test_typical_is_the_worse_of_two_at_tt(order):
     assert (typical, where) == (5.5, "ff_cold")
 
 
+def test_typical_of_a_mismatch_row_is_the_median_sample():
+    spec = {"name": "function_mismatch", "max": 1.0, "samples": 3}
+    entries = [("tt sample 1", 0.06, "dB"), ("tt sample 2", 0.53, "dB"), ("tt sample 3", 0.20, "dB")]
+    least, typical, greatest, (where, _, _) = generate.summary(spec, entries)
+    assert (least, typical, greatest, where) == (0.06, 0.20, 0.53, "tt sample 2")
+
+
 def test_summary_needs_tt_and_a_limit():
     with pytest.raises(generate.DatasheetError):
         generate.summary(MIN_ROW, [("ss_hot", 4.3, "MHz")])
