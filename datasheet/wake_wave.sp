@@ -14,35 +14,12 @@ xdut inp inn outp outn vc pd ibias vdd 0 cleqf
 set num_threads=1
 save outp outn vdd vc pd xdut.xcore.rst_b xdut.xcore.tap_in xdut.xcore.tap_fb xdut.xcore.xbank.g1p xdut.xcore.xbank.g1n xdut.xcore.xbank.g2p xdut.xcore.xbank.g2n xdut.xcore.xbank.g3p xdut.xcore.xbank.g3n xdut.xcore.xbank.g4p xdut.xcore.xbank.g4n
 
-* Vc for fc = 80 kHz, bisection on the awake AC response
 set target = 80e3
-set lo = 0.8
-op
-let supply = v(vdd)
-set hi = "$&supply"
-repeat 14
-  let middle = ($lo + $hi) / 2
-  set vtune = "$&middle"
-  alter vvc dc = $vtune
-  ac dec 40 1k 1meg
-  let response = db(v(outp) - v(outn))
-  meas ac g0 find response at=1k
-  let level = g0 - 3.0103
-  meas ac fc when response=$&level fall=1
-  if fc < $target
-    set lo = "$vtune"
-  else
-    set hi = "$vtune"
-  end
-  set fcfound = "$&fc"
-  destroy
-end
-let miss = abs($fcfound / $target - 1)
-if miss > 0.005
-  echo "error: fc search ended at $fcfound Hz"
-  quit 1
-end
-echo "vc_tuned_v = $vtune"
+.endc
+
+.include benches/fc_search.inc
+
+.control
 
 * settled output of the awake filter, every gate at Vc
 op

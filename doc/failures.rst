@@ -459,3 +459,15 @@ to 20.5 fF in the 22 um band, and the coupling row gives 0.95799 at ss_cold
 (``bank``). The bank is 103.5 x 55.1 um (5702 um2) with 552.7 fF of wiring,
 against 7765 um2 and 583.2 fF for the 22 um band (``lvs`` and ``pex`` of
 ``signoff/qfg_bank.toml``).
+
+One Vc search for every testbench
+---------------------------------
+The eight macro testbenches that tune fc share one bisection, which
+``benches/fc_search.inc`` holds as its own control block. ngspice gathers the
+control blocks of the deck and of its included files in order, so a testbench sets
+``target`` in one block, includes the search, and reads ``vtune`` in the next; the
+retune testbench includes it twice. Runs of ``noise``, ``wake`` and ``retune`` at tt
+with the include gave the same figures as CI to the last digit. The include can't
+sit inside a ``foreach``, so the four datasheet curve decks that tune to several
+settings in one loop keep their own copy of the search.
+
