@@ -162,6 +162,226 @@ def main():
         print(f"point{index}_fc_spice_khz = {fc_spice / 1e3:.3f}")
     print(f"fc_error_pct = {cleqf_model.worst_error_pct(model, reference):.3f}")
 
+    simulate_extensions(corner, bank, cap, ota)
+    report(rebuild(corner["dir"]))
+
+
+# distortion, noise and offset
+
+SAMPLES = 20
+SETTINGS = 8
+MARGIN = 0.03
+GATE_REACH = 0.15
+GATE_DRIFT = 1e-3
+AMPLITUDE = 0.1
+TONE = 10e3
+NOISE_FC = 60e3
+NOISE_BAND = (100.0, 500e3)
+
+
+def vector(text, tag):
+    """The numbers of the one line that begins with tag, however many."""
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == [tag]]
+    if len(found) != 1 or len(found[0]) < 2:
+        raise SimulationError(f"expected one {tag} line with numbers in the log")
+    try:
+        values = np.array([float(field) for field in found[0][1:]])
+    except ValueError:
+        raise SimulationError(f"garbled {tag} line") from None
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"non-finite {tag} line")
+    return values
+
+
+def body_parameters(text):
+    table = rows(text, "channel", 6)
+    commons = np.unique(table[:, 0])
+    if len(commons) != 3:
+        raise SimulationError("the channel lines need three common modes")
+    parts = [table[table[:, 0] == common] for common in commons]
+    if len({len(part) for part in parts}) != 1 or not all(np.allclose(part[:, 1], parts[1][:, 1]) for part in parts):
+        raise SimulationError("the channel sweeps do not share their Vc points")
+    return cleqf_model.Body(
+        parts[1][:, 1], (commons[2] - commons[0]) / 2, parts[0][:, 2:], parts[1][:, 2:], parts[2][:, 2:]
+    )
+
+
+def triode_parameters(text):
+    swing = vector(text, "leak_swing")
+    leaks = [vector(text, f"leak_r{number}") for number in range(1, 5)]
+    vc = vector(text, "triode_vc")
+    table_swing = vector(text, "triode_swing")
+    currents = [vector(text, f"triode_r{number}") for number in range(1, 5)]
+    count = len(vc) // len(swing)
+    if any(len(leak) != len(swing) for leak in leaks) or count * len(swing) != len(vc) or count < 4:
+        raise SimulationError("the triode table does not fill its grid")
+    if any(len(current) != len(vc) for current in currents) or len(table_swing) != len(vc):
+        raise SimulationError("the triode table does not fill its grid")
+    grid = vc.reshape(count, len(swing))
+    if not np.allclose(table_swing, np.tile(swing, count)) or not np.allclose(grid, grid[:, :1]):
+        raise SimulationError("the triode table is not ordered as a grid")
+    current = np.array([
+        (current - np.tile(leak, count)).reshape(count, len(swing)) for current, leak in zip(currents, leaks)
+    ])
+    return cleqf_model.Triode(grid[:, 0], swing, current)
+
+
+def coupling_parameters(text):
+    gates = rows(text, "gates", 2)
+    if np.any(gates[:, 1] > GATE_DRIFT):
+        raise SimulationError(f"a floating gate sits {np.max(gates[:, 1]) * 1e3:.2f} mV from Vc")
+    settings = gates[:, 0]
+    matrix = np.zeros((len(settings), len(cleqf_model.GATES), len(cleqf_model.NETS)))
+    for index, net in enumerate(cleqf_model.NETS):
+        table = rows(text, f"coupling_{net}", 9)
+        if len(table) != len(settings) or not np.allclose(table[:, 0], settings):
+            raise SimulationError(f"the coupling of {net} misses a Vc setting")
+        matrix[:, :, index] = table[:, 1:]
+    swing = rows(text, "swing", 10)
+    offsets = np.unique(swing[:, 1])
+    if len(swing) != len(settings) * len(offsets) or len(offsets) < 3:
+        raise SimulationError("the coupling against the swing misses a point")
+    own = swing[:, 2:].reshape(len(settings), len(offsets), len(cleqf_model.GATES))
+    if not np.allclose(swing[:, 0].reshape(len(settings), -1), settings[:, None]):
+        raise SimulationError("the coupling against the swing misses a point")
+    if not np.allclose(swing[:, 1].reshape(len(settings), -1), offsets[None, :]):
+        raise SimulationError("the coupling against the swing misses a point")
+    return cleqf_model.Coupling(settings, matrix, offsets, own)
+
+
+def noise_parameters(text):
+    table = rows(text, "ota_noise", 2)
+    if len(table) < 10 or np.any(table[:, 1] <= 0) or np.any(np.diff(table[:, 0]) <= 0):
+        raise SimulationError("the OTA noise table is short or not positive")
+    return cleqf_model.OtaNoise(table[:, 0], table[:, 1])
+
+
+def temperature(text):
+    found = {line.split("=")[1].split()[0] for line in text.splitlines() if line.startswith("Doing analysis at TEMP")}
+    if len(found) != 1:
+        raise SimulationError("the log does not state one temperature")
+    return float(found.pop())
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch on and its own seed."""
+    lines = text.splitlines()
+    switch = [index for index, line in enumerate(lines) if line.replace(" ", "").lower() == ".parammc_mm_switch=0"]
+    seeds = [index for index, line in enumerate(lines) if line.lower().split()[:1] == [".option"] and "seed=" in line.lower()]
+    if len(switch) != 1 or len(seeds) != 1:
+        raise SimulationError("the corner header has no single mismatch switch and seed line")
+    lines[switch[0]] = ".param MC_MM_SWITCH=1"
+    lines[seeds[0]] = f".option seed={seed}"
+    return "\n".join(lines) + "\n"
+
+
+def model_vc(target, bank, cap, ota):
+    """The model's Vc for fc = target, or the end of the Vc range that comes closest."""
+    grid = np.linspace(bank.vc[0], bank.vc[-1], 60)
+    corners = np.array([cleqf_model.fc(vc, bank, cap, ota, reference=REACH_REFERENCE) for vc in grid])
+    return float(np.interp(target, corners, grid))
+
+
+def simulate_extensions(corner, bank, cap, ota):
+    """The bank's channels and gates over the Vc range of fc FC_LOW to FC_HIGH, and
+    one OTA at the fixed seeds 1 to SAMPLES with the kit's mismatch."""
+    low, high = (model_vc(target, bank, cap, ota) for target in (FC_LOW, FC_HIGH))
+    settings = np.linspace(max(low - MARGIN, bank.vc[0]), min(high + MARGIN, bank.vc[-1]), SETTINGS)
+    replace = {
+        "VC_LIST": " ".join(f"{vc:.4f}" for vc in settings),
+        "TABLE_LOW": f"{settings[0] - GATE_REACH:.3f}",
+        "TABLE_HIGH": f"{settings[-1] + GATE_REACH:.3f}",
+    }
+    run("model_qfg", deck("model_qfg.sp", corner, replace), corner)
+
+    header = Path(corner["header"]).read_text()
+    for seed in range(1, SAMPLES + 1):
+        path = Path(corner["dir"]) / f"model_offset_{seed}.header.spice"
+        path.write_text(mismatch_header(header, seed))
+        run(f"model_offset_{seed}", deck("model_offset.sp", {**corner, "header": str(path)}), corner)
+
+
+def rebuild(folder):
+    """Every model parameter from the model_*.log files of a finished run folder."""
+    folder = Path(folder)
+
+    def read(name):
+        path = folder / f"{name}.log"
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+        text = path.read_text()
+        check_log(text)
+        return text
+
+    bank_log = read("model_bank")
+    table = rows(bank_log, "bank", 5)
+    if np.any(table[:, 1:] <= 0):
+        raise SimulationError("a bank conductance is not positive")
+    (cap,) = rows(bank_log, "mim_f", 1)[0]
+    ota_log = read("model_ota")
+    gain, ugf, _ = rows(ota_log, "ota", 3)[0]
+    qfg_log = read("model_qfg")
+    samples = np.array([rows(read(f"model_offset_{seed}"), "offset", 2)[0] for seed in range(1, SAMPLES + 1)])
+    return cleqf_model.Parameters(
+        bank=cleqf_model.Bank(*table.T),
+        cap=cap,
+        ota=cleqf_model.Ota(gain, ugf),
+        body=body_parameters(qfg_log),
+        triode=triode_parameters(qfg_log),
+        coupling=coupling_parameters(qfg_log),
+        ota_noise=noise_parameters(ota_log),
+        offsets=samples[:, 0],
+        common_errors=samples[:, 1],
+        celsius=temperature(ota_log),
+    )
+
+
+def report(parameters):
+    # distortion at both fc settings
+    for target, suffix in ((80e3, ""), (40e3, "_40k")):
+        vc = parameters.tuning(target)
+        hd, thd = parameters.distortion(target, AMPLITUDE, TONE)
+        print(f"model_vc{suffix or '_80k'}_v = {vc:.4f}")
+        print(f"model_hd2{suffix}_dbc = {hd[0]:.2f}")
+        print(f"model_hd3{suffix}_dbc = {hd[1]:.2f}")
+        print(f"model_hd5{suffix}_dbc = {hd[3]:.2f}")
+        print(f"model_thd{suffix}_dbc = {thd:.2f}")
+        print(f"model_body_factor{suffix or '_80k'} = {parameters.body.factor(vc)[0]:.4f}")
+        resistors = parameters.resistors(vc)
+        slopes = parameters.body.slope(vc)
+        for number in range(1, 5):
+            pair = resistors[2 * number - 2: 2 * number]
+            coupling = np.mean([resistor.coupling[resistor.a] for resistor in pair])
+            bend = np.mean([resistor.bend[0] for resistor in pair])
+            terms = np.mean([cleqf_model.residual_terms(resistor, AMPLITUDE) for resistor in pair], axis=0)
+            quadratic = cleqf_model.quadratic_term(slopes[number - 1], coupling, pair[0].body)
+            label = f"r{number}{suffix or '_80k'}"
+            print(f"model_coupling_{label} = {coupling:.4f}")
+            print(f"model_coupling_bend_{label}_per_v = {bend:.4f}")
+            print(f"model_quadratic_{label}_per_v = {terms[0]:.4f}")
+            print(f"model_quadratic_from_body_{label}_per_v = {quadratic:.4f}")
+            print(f"model_cubic_{label}_per_v2 = {terms[1]:.4f}")
+
+    # HD2 left by a p to n mismatch of the coupling to the signal ends
+    hd, _ = parameters.distortion(80e3, AMPLITUDE, TONE, mismatch=0.01)
+    print(f"model_hd2_coupling_mismatch_1pct_dbc = {hd[0]:.2f}")
+
+    # noise over the band with fc at 60 kHz
+    freq = np.geomspace(*NOISE_BAND, 400)
+    resistors, otas = parameters.noise(NOISE_FC, freq)
+    print(f"model_vc_60k_v = {parameters.tuning(NOISE_FC):.4f}")
+    print(f"model_ota_noise_nv = {parameters.ota_noise.at(TONE) * 1e9:.2f}")
+    print(f"model_noise_resistors_uvrms = {cleqf_model.integrated_rms(freq, resistors) * 1e6:.2f}")
+    print(f"model_noise_otas_uvrms = {cleqf_model.integrated_rms(freq, otas) * 1e6:.2f}")
+    print(f"model_noise_uvrms = {cleqf_model.integrated_rms(freq, resistors + otas) * 1e6:.2f}")
+
+    # offset and common mode at DC
+    offset, common = parameters.offset(NOISE_FC)
+    print(f"model_ota_offset_mv = {np.std(parameters.offsets, ddof=1) * 1e3:.3f}")
+    print(f"model_ota_cm_error_mv = {np.std(parameters.common_errors, ddof=1) * 1e3:.3f}")
+    print(f"model_offset_mv = {offset * 1e3:.3f}")
+    print(f"model_out_cm_mv = {common * 1e3:.3f}")
+
 
 if __name__ == "__main__":
     try:

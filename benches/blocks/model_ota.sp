@@ -38,5 +38,23 @@ meas ac ugf when gain=1 fall=1
 meas ac a100k find gain at=100k
 let gbw = a100k * 100k
 echo "ota $&a0 $&ugf $&gbw"
+
+* input-referred noise density, the output noise over the differential gain
+* The noise analysis saves nothing while a save list stands.
+ac dec 10 100 1meg
+let noise_gain = mag((v(op) - v(on)) / (v(ip) - v(in)))
+set gainplot = $curplot
+delete all
+noise v(op,on) vacp dec 10 100 1meg
+* the spectrum is the plot before the integrated one
+setplot previous
+let density = onoise_spectrum / {$gainplot}.noise_gain
+let index = 0
+while index < length(frequency)
+  let f = real(frequency[index])
+  let e = density[index]
+  echo "ota_noise $&f $&e"
+  let index = index + 1
+end
 .endc
 .end
