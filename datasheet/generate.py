@@ -712,6 +712,13 @@ def curve_section(curves, run_spec, values, out):
         folder, _ = runs["thd_setting", corner]
         data = read_wrdata(folder / "thd_setting.txt", ["fc_khz", "vc_v", "thd_dbc", "hd2_dbc", "hd3_dbc"])
         by_setting.append((corner, data["fc_khz"], data["thd_dbc"], "o" + style))
+
+        parameters = model_parameters(run_spec, corner)
+        for setting in (40, 80):
+            thd = [model_thd(parameters, setting, level) for level in MODEL_LEVELS]
+            by_level.append((f"model, {corner}, {setting} kHz", MODEL_LEVELS, thd, style))
+        thd = [model_thd(parameters, setting, 400) for setting in MODEL_SETTINGS]
+        by_setting.append((f"model, {corner}", MODEL_SETTINGS, thd, style))
     plot_thd(by_level, by_setting, -40, out / "datasheet_thd.png")
 
     return dict(
@@ -722,6 +729,55 @@ def curve_section(curves, run_spec, values, out):
         thd_agreement=("to the printed digits" if max(differences) < 1e-3
                        else f"to within {max(differences):.2f} dB"),
     )
+
+
+# the model's distortion, noise and offset
+
+MODEL_LEVELS = (100, 200, 300, 400, 500)
+MODEL_SETTINGS = (40, 50, 60, 70, 80)
+MODEL_ROWS = (
+    ("THD, 400 mVppd at 10 kHz, fc = 80 kHz", "model_thd_dbc", "thd", "dBc"),
+    ("THD, 400 mVppd at 10 kHz, fc = 40 kHz", "model_thd_40k_dbc", "thd_40k", "dBc"),
+    ("Output noise, 100 Hz to 500 kHz, fc = 60 kHz", "model_noise_uvrms", "noise", "uVrms"),
+    ("Output offset, sigma", "model_offset_mv", "offset", "mV"),
+)
+
+
+def model_parameters(run_spec, corner):
+    try:
+        return bench.rebuild(run_spec / "model" / corner)
+    except bench.SimulationError as error:
+        raise DatasheetError(f"model at {corner}: {error}") from None
+
+
+def model_thd(parameters, setting_khz, level_mvppd):
+    """The model's THD (dBc), each input at a quarter of the differential peak-to-peak level."""
+    try:
+        _, thd = parameters.distortion(setting_khz * 1e3, level_mvppd / 4000)
+    except ValueError as error:
+        raise DatasheetError(f"model THD at {setting_khz} kHz, {level_mvppd} mVppd: {error}") from None
+    return thd
+
+
+def model_section(run_spec, values):
+    """The model's figures at each corner beside the transistors' from the same run."""
+    lines = []
+    for label, name, row, unit in MODEL_ROWS:
+        for corner in CORNERS:
+            log = run_spec / "model" / corner / "command.log"
+            try:
+                figures = figures_of(log.read_text())
+            except OSError as error:
+                raise DatasheetError(str(error)) from None
+            if name not in figures:
+                raise DatasheetError(f"the model bench at {corner} printed no {name}")
+            found = [value for where, value, _ in values.get(row, []) if corner_of(where) == corner]
+            if len(found) > 1:
+                raise DatasheetError(f"row {row} has {len(found)} values at {corner}")
+            transistors = number(found[0]) if found else "not run"
+            lines.append([label, corner, number(figures[name]), transistors, unit])
+    return dict(model_table=list_table(["Figure", "Corner", "Model", "Transistors", "Unit"], lines,
+                                       widths=[40, 10, 10, 12, 8]))
 
 
 def required(figures, name, bench_name):
@@ -786,11 +842,12 @@ def main(argv=None):
     report = read_json(options.run / "cleqf" / "report.json")
     bank_report = read_json(options.run / "qfg_bank" / "report.json")
     for verdict in (report, bank_report):
-        if verdict.get("verdict") != "PASS":
+        if verdict.get("verdict") not in ("PASS", "OPEN"):
             raise DatasheetError(f"the run's {verdict.get('name')} verdict is {verdict.get('verdict')}")
 
     fields = dict(
         run_name=options.name,
+        verdicts=f"SIGNOFF {report['verdict']} for cleqf and SIGNOFF {bank_report['verdict']} for qfg_bank",
         curves_name=options.curves_name,
         characteristics=list_table(
             ["Parameter", "Min", "Typ", "Max", "Limit", "Unit", "Worst at", "Bench", "Netlist"],
@@ -803,6 +860,7 @@ def main(argv=None):
         **rule_figures(values, rows),
         **tuning_section(run_spec, options.out),
         **curve_section(options.curves, run_spec, values, options.out),
+        **model_section(run_spec, values),
         **area_section(options.run, bank_report),
     )
     template = Template((ROOT / "datasheet" / "template.rst").read_text())

@@ -241,3 +241,41 @@ def test_unknown_device_fails():
     blocks = generate.subcircuits(".subckt top a\nxd a a sky130_fd_pr__nfet_01v8 l=1\n.ends\n")
     with pytest.raises(generate.DatasheetError):
         generate.device_areas(blocks, "top")
+
+
+# model figures
+
+class FakeModel:
+    def distortion(self, target, amplitude):
+        return None, 1000 * amplitude + target / 1e3
+
+
+def test_model_thd_takes_a_quarter_of_the_level_for_each_input():
+    assert generate.model_thd(FakeModel(), 40, 400) == pytest.approx(100 + 40)
+    assert generate.model_thd(FakeModel(), 80, 100) == pytest.approx(25 + 80)
+
+
+def model_run(tmp_path, text):
+    for corner in generate.CORNERS:
+        folder = tmp_path / "model" / corner
+        folder.mkdir(parents=True)
+        write(folder / "command.log", text)
+    return tmp_path
+
+
+MODEL_LOG = "model_thd_dbc = -60\nmodel_thd_40k_dbc = -50\nmodel_noise_uvrms = 80\nmodel_offset_mv = 3\n"
+
+
+def test_model_table_sets_the_model_beside_the_rows(tmp_path):
+    values = {"thd": [("tt", -66.3, "dBc"), ("ff_cold", -55.1, "dBc")],
+              "offset": [("tt, sigma of 50 samples", 3.38, "mV")]}
+    table = generate.model_section(model_run(tmp_path, MODEL_LOG), values)["model_table"]
+    lines = table.splitlines()
+    first = lines.index("   * - THD, 400 mVppd at 10 kHz, fc = 80 kHz")
+    assert lines[first + 1:first + 4] == ["     - tt", "     - -60", "     - -66.3"]
+    assert "     - not run" in lines
+
+
+def test_model_table_needs_every_figure(tmp_path):
+    with pytest.raises(generate.DatasheetError):
+        generate.model_section(model_run(tmp_path, MODEL_LOG.replace("model_noise_uvrms", "noise")), {})
