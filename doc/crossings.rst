@@ -111,3 +111,136 @@ The sample over the limit is sample 9, whose gain at 240 kHz is -25.33 dB agains
 the OTAs' output common-mode error, which is still open (see the design failures,
 "Response spread under mismatch" and "OTA common-mode accuracy"). The ff_cold
 samples were not probed.
+
+Lasting blocker
+---------------
+A full-scale 300 kHz blocker that stays on the input swings every gate about its
+DC level, and the junctions and channels of the gate network rectify that swing.
+The gate settles where the network's current averages to zero over a period, so
+it sits below Vc when the p+ side conducts more than the opposite n+ junction, and
+the resistor loses conductance. The leak's time constant is tens of milliseconds
+hot and seconds cold, far longer than a macro transient can run, so the own row
+``blocker_gain_shift`` holds the model of it at every corner in CI.
+
+The model testbench simulates, at each corner and on the drawn bank, the I-V of
+the R1 gate's network from -250 to 250 mV (``model_leak``), the coupling of the
+four gates of one half to the bank's nets at 300 kHz (``model_couple``), and G(Vc)
+of the four resistors. The currents near 45 mV are attoamps at -20 C, below what
+ngspice resolves, so the junctions are fitted from their forward points at 150 and
+250 mV and the channels are read off their own points. The biquad's node
+transfer at 300 kHz gives the blocker at both ends of every resistor, and the
+four shifted gate levels give the change of the response from 1 kHz to fc. The
+table holds the worst of six Vc values spread over the range for 40 to 80 kHz,
+from ``signoff sim signoff/cleqf.toml model --corner X`` (model, with the leak and
+coupling simulated on the extracted bank).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vc at the worst point (V)
+     - R1 gate amplitude (mV)
+     - R1 gate shift (mV)
+     - n+ over p+ and channels at that amplitude
+     - n+ over p+ junctions
+     - Gain change (dB)
+   * - tt
+     - 1.2127 (80 kHz)
+     - 54.2
+     - -8.40
+     - 0.30
+     - 0.74
+     - 0.32
+   * - ss_cold
+     - 1.2616 (80 kHz)
+     - 54.5
+     - -19.5
+     - 0.04
+     - 0.78
+     - 0.77
+   * - ss_hot
+     - 1.3320 (80 kHz)
+     - 54.9
+     - -15.8
+     - 0.07
+     - 0.66
+     - 0.36
+   * - ff_cold
+     - 1.1433 (80 kHz)
+     - 53.7
+     - -4.32
+     - 0.57
+     - 0.78
+     - 0.25
+   * - ff_hot
+     - 1.0378 (40 kHz)
+     - 52.8
+     - -2.58
+     - 0.65
+     - 0.66
+     - 0.17
+
+The R1 gate follows 0.54 of its input end and 0.41 of the virtual ground, so it
+sees 53 to 55 mV, more than the 45 mV that the reviews assumed. The other gates
+see 13 mV or less, and the gain change is almost all the DC gain that R1 loses
+(0.771 of the 0.772 dB at ss_cold). The shift grows with Vc because the channels
+of the off pfets (the leak and the reset switch), which conduct mainly with the
+gate above Vc, take over from the junctions as Vc nears the supply. At ss_cold
+with Vc for 80 kHz they carry about 23 times the n+ junction's current at the R1
+amplitude, and the gate shifts by 19.5 mV, which costs 0.77 dB.
+
+The drawn charge-compensation pfet has more diffusion on the gate than the
+schematic's (0.82 um2 and 7.96 um on one side against 0.20 um2 and 1.98 um), so
+the drawn p+ junctions carry more. At tt the n+ to p+ junction ratio is 0.74 on
+the drawn bank and 1.20 on the schematic (the same bench with ``--schematic``),
+and the gain change is 0.32 against 0.29 dB. Note that ``bank_junction`` counts
+the channels with the p+ junctions, so its ratios of 0.84 to 0.96 compare with
+the column of n+ over p+ and channels rather than with the junctions alone.
+
+Check against a transient
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The model was checked once against a transistor transient at ff_hot, where the
+leak is fastest. At Vc = 1.0378 V (fc = 40 kHz, the worst point of that corner)
+the network's conductance at zero is 29.9 pS, and with the R1 gate's 1.475 pF
+(``bank_gatecap`` at ff_hot) the time constant is 49 ms. Under the blocker the
+rectifying junctions make it 33 ms.
+
+A macro transient of 250 ms at 300 kHz is out of reach, so the circuit was R1
+alone: the seven fingers of the schematic, the 12 and 7 um plates, and the four
+devices on the gate as extracted from the drawn bank, with rst_b at vdd and rst
+at vss. Sources drive its ends as the filter does at that Vc, the input end with
+0.35 V + 100 mV sin(2 pi 300 kHz t) and the virtual-ground end with 0.645 mV at
+7.8 deg ahead, from the model's node transfer. The run was
+``tran 100n 300m 0 20n`` from the operating point (6.1 time constants), with
+``.option interp gmin=1e-20 reltol=1e-7 vntol=1e-11 abstol=1e-15 chgtol=1e-22
+method=trap``, one thread, 36 minutes. The same circuit with the gate network
+replaced by 1 POhm to vc drifted by 0.0003 mV/ms, against 0.017 mV/ms of leak
+drift at the start, which moves the final level by about 0.01 mV. With the
+default reltol of 1e-5 that control drifted by 0.084 mV/ms, larger than the
+leak's own effect, so the tight tolerances are needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate level against Vc
+     - mV
+   * - at the start, from the gate's nonlinear capacitance alone
+     - -1.80
+   * - after 30, 60, 90 and 120 ms
+     - -2.161, -2.282, -2.333, -2.351
+   * - transient, mean over 240 to 270 and 270 to 300 ms
+     - -2.363
+   * - model, sine of the transient's 54.8 mV
+     - -2.724
+   * - model leak with the transient's waveform, harmonics 2 to 7 included
+     - -2.377
+
+The transient settles with a time constant of about 32 ms. The model's leak and
+its equilibrium agree with the transient within 0.6% once the gate's real
+waveform is used. The gate carries a second harmonic of 2.0 mV (3.7%) from the
+fingers' gate capacitance, which lowers the positive peak and deepens the
+negative one, and the model's sine leaves it out, so at this point the model's
+shift is 0.36 mV (15%) larger than the transient's. In the drawn bank the R1
+gate sees 52.8 mV at this Vc, against 54.8 mV for R1 alone, because of the bank's
+wiring to vss and to its neighbours. The cold corners and the whole macro were
+not run as transients.

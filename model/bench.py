@@ -16,6 +16,7 @@ SCAN = 40
 REACH_REFERENCE = 1e-3
 FC_LOW = 32e3
 FC_HIGH = 95e3
+BLOCKER_POINTS = 6
 
 
 class SimulationError(RuntimeError):
@@ -124,6 +125,71 @@ def transistor_fc(points, corner):
     return table[:, 2]
 
 
+def blocker(corner, bank, cap, ota):
+    """Lasting-blocker gain shift over the Vc range of 40 to 80 kHz, from the R1 gate's leak."""
+    # Every device with a diffusion on the gate, from the drawn bank or the
+    # schematic's qfg_gate, renamed onto the ports of the deck's network.
+    text = Path(corner["netlist"]).read_text().lower()
+    if ".subckt qfg_gate " in text:
+        body, gate = text.split(".subckt qfg_gate ", 1)[1].split(".ends", 1)[0], "gate"
+    else:
+        body, gate = text.split(".subckt qfg_bank ", 1)[1].split(".ends", 1)[0], "g1p"
+    ports = {gate: "gate", "vc": "vc", "rst_b": "rst_b", "rst": "rst", "vdd": "vdd", "vss": "vss"}
+    devices = []
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].startswith("x") or "fet" not in fields[5]:
+            continue
+        if gate not in (fields[1], fields[3]):
+            continue
+        if any(net not in ports for net in fields[1:5]):
+            raise SimulationError(f"gate device on a net the leak deck does not drive: {line.strip()!r}")
+        devices.append([fields[0]] + [ports[net] for net in fields[1:5]] + fields[5:])
+    if not devices:
+        raise SimulationError("no device on the R1 gate in the netlist")
+    shrunk = [
+        [field.split("=")[0] + "=1e-9" if field.split("=")[0] in ("ad", "as", "pd", "ps") else field for field in device]
+        for device in devices
+    ]
+    network = []
+    for name, lines in (("leak_network", devices), ("leak_channels", shrunk)):
+        network += [f".subckt {name} gate vc rst_b rst vdd vss"] + [" ".join(line) for line in lines] + [".ends"]
+
+    low, high = cleqf_model.tuning_range(bank, cap, ota)
+    points = np.round(np.linspace(low, high, BLOCKER_POINTS), 4)
+    replace = {"VC_LIST": " ".join(f"{vc:.4f}" for vc in points), "GATE_NETWORK": "\n".join(network)}
+    leak_table = rows(run("model_leak", deck("model_leak.sp", corner, replace), corner), "leak", 4)
+    couple_table = rows(run("model_couple", deck("model_couple.sp", corner, replace), corner), "couple", 10)
+
+    results = []
+    fit_error = 0.0
+    for vc in points:
+        iv = leak_table[np.isclose(leak_table[:, 0], vc, atol=1e-6)]
+        nets = couple_table[np.isclose(couple_table[:, 0], vc, atol=1e-6)]
+        if len(iv) < 5 or sorted(nets[:, 1]) != [1, 2, 3, 4, 5]:
+            raise SimulationError(f"the leak decks did not report every point at Vc {vc:.4f}")
+        leak = cleqf_model.fit_leak(iv[:, 1], iv[:, 2], iv[:, 3])
+        fit_error = max(fit_error, cleqf_model.fit_error_pct(leak, iv[:, 1], iv[:, 2]))
+        nets = nets[np.argsort(nets[:, 1])]
+        coupling = (nets[:, 2::2] + 1j * nets[:, 3::2]).T
+        results.append(cleqf_model.blocker_point(vc, leak, coupling, bank, cap, ota))
+
+    for index, point in enumerate(results, 1):
+        print(f"blocker{index}_vc_v = {point.vc:.4f}")
+        print(f"blocker{index}_gain_db = {point.gain_db:.4f}")
+        print(f"blocker{index}_r1_shift_mv = {point.shifts[0] * 1e3:.3f}")
+        print(f"blocker{index}_ratio = {point.ratio:.3f}")
+    worst = cleqf_model.worst_blocker(results)
+    print(f"blocker_vc_v = {worst.vc:.4f}")
+    print(f"blocker_r1_amplitude_mv = {worst.amplitudes[0] * 1e3:.2f}")
+    for resistor, shift in enumerate(worst.shifts, 1):
+        print(f"blocker_r{resistor}_shift_mv = {shift * 1e3:.3f}")
+    print(f"blocker_ratio = {worst.ratio:.3f}")
+    print(f"blocker_junction_ratio = {worst.junction_ratio:.3f}")
+    print(f"blocker_fit_error_pct = {fit_error:.2f}")
+    print(f"blocker_gain_shift_db = {worst.gain_db:.4f}")
+
+
 def main():
     corner = {
         "name": os.environ["SIGNOFF_CORNER"],
@@ -161,6 +227,8 @@ def main():
         print(f"point{index}_fc_model_khz = {fc_model / 1e3:.3f}")
         print(f"point{index}_fc_spice_khz = {fc_spice / 1e3:.3f}")
     print(f"fc_error_pct = {cleqf_model.worst_error_pct(model, reference):.3f}")
+
+    blocker(corner, bank, cap, ota)
 
 
 if __name__ == "__main__":
