@@ -77,12 +77,13 @@ TABLE = (
     Entry("Model's fc against the transistors", "model_fc"),
     Entry("Model's fc, Vc = 0.8 V", "model_reach_low"),
     Entry("Model's fc, Vc = vdd", "model_reach_high"),
+    Entry("Passband gain change under a lasting full-scale 300 kHz blocker", "blocker_gain_shift"),
 )
 
 MERGED = {"function_typical": "function"}
 
 # figures of the model bench that are the model's alone; its others compare it
-MODEL_FIGURES = {"model.fc_vc_min_khz", "model.fc_vc_max_khz"}
+MODEL_FIGURES = {"model.fc_vc_min_khz", "model.fc_vc_max_khz", "model.blocker_gain_shift_db"}
 
 
 # configuration

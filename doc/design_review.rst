@@ -80,8 +80,8 @@ First review
        full-scale 300 kHz blocker pumps the R1 gates down by 19 mV.
      - high
      - An opposite n+ junction on each gate (R15 in the third review).
-     - not covered yet: the lasting-blocker row needs the model (listed in
-       ``signoff/pending``)
+     - own row ``blocker_gain_shift`` (model, at every corner), checked once
+       against a transistor transient at ff_hot (``doc/crossings.rst``)
    * - R10
      - A 3 MHz OTA bandwidth costs up to 0.66 dB of the 1 dB response limit.
      - medium
@@ -126,7 +126,7 @@ Second review
      - Two leak pfets in series with their nwell floating at the midpoint made
        the I-V odd, but the well's leakage to substrate pulled the gates up to
        149 mV below Vc. The opposite junction of R15 takes its place.
-     - not covered yet: needs the model (listed)
+     - own row ``blocker_gain_shift`` (model, at every corner)
    * - 4
      - If the input common mode settles after the release, every floating gate
        stores the difference and fc is off until the leak recovers.
@@ -222,5 +222,6 @@ under "Covered by" come from the CI run named in the README.
        was tried first and dropped, because its series resistance upset the
        transients.
      - ``bank_junction`` and ``bank_gatecap`` in ``benches/blocks/`` at the five
-       corners (outside CI); the lasting-blocker row needs the model (listed)
+       corners (outside CI); own row ``blocker_gain_shift`` from the model, whose
+       leak I-V and coupling are simulated on the drawn bank at each corner
 

@@ -471,3 +471,15 @@ with the include gave the same figures as CI to the last digit. The include can'
 sit inside a ``foreach``, so the four datasheet curve decks that tune to several
 settings in one loop keep their own copy of the search.
 
+
+Diffusion of the drawn compensation pfet
+----------------------------------------
+The leak I-V of the lasting-blocker model showed that the extracted charge
+compensation pfet has 0.82 um2 and 7.96 um of diffusion on its gate side, against
+0.20 um2 and 1.98 um in the schematic, because the layout ties its shorted drain
+and source through one wide diffusion strip. LVS compares W and L, not junction
+areas, so it passes. The larger p+ junction lowers the n+ over p+ current ratio
+at tt from 1.20 (schematic) to 0.74 (drawn), and the lasting-blocker gain change
+from 0.29 to 0.32 dB (``model`` at tt). Every macro testbench in CI simulates the
+extracted bank, so its figures carry the drawn junction. The bank is left as
+drawn, and the schematic's figure is the optimistic one.
