@@ -123,12 +123,13 @@ transistors.
 | cells/ | one block a file: `qfg_bank`, `ota`, `bias`, `wake`, `insel`, and the top `cleqf` |
 | layout/ | `qfg_bank.py`, the gdstk script that draws the bank into `build/gds/qfg_bank.gds`, and `plot.py`, which draws its PNG |
 | benches/ | ngspice testbenches of the whole macro, and block testbenches in `benches/blocks/` |
-| model/ | the numpy and scipy model of fc(Vc), with parameters from block simulations, and its command testbench |
+| model/ | the numpy and scipy model of fc(Vc), distortion, noise, offset and the lasting-blocker gain shift, with parameters from block simulations at each corner, and its command testbench |
+| datasheet/ | the datasheet's generator, its template, and the curve decks with their configuration (`make datasheet`) |
 | tables/ | gm/ID and inverter delay decks, and `build.py`, which builds the tables from the kit's models |
 | crossings/ | configuration of the crossing runs, `make crossings` |
 | signoff/ | sign-off configurations (`cleqf.toml`, the macro; `qfg_bank.toml`, the drawn bank alone), the copy of the locked limits, and `pending` |
 | tests/ | pytest for the project's own measurement code, `cases/`, `fixtures/`, `faults/` |
-| doc/ | design review table, design failures, crossings, the plot of the drawn bank |
+| doc/ | datasheet (generated), design review table, design failures, crossings, the plot of the drawn bank |
 
 ## Running
 
@@ -136,9 +137,8 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 with ngspice, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a run
 whose last line reads SIGNOFF PASS is signed off. The configuration `signoff/cleqf.toml`
 judges the macro with the extracted bank, and `signoff/qfg_bank.toml` judges the drawn
-bank alone (DRC, LVS, extraction and its coupling row). The parts not built yet (the
-model's distortion, noise and offset, the datasheet) and the review cases that are
-still open stand in `signoff/pending`, with their reasons.
+bank alone (DRC, LVS, extraction and its coupling row). The cases that are still
+open stand in `signoff/pending`, with their reasons.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -150,3 +150,7 @@ make test    # builds the Python environment and runs the tests
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run`
 does the whole of CI (build, sign-off, pending list, tests). A single testbench at one
 corner runs with `signoff sim signoff/cleqf.toml BENCH --corner tt`.
+
+`make datasheet RUN=FOLDER NAME="COMMIT (DATE)"` runs the datasheet's curve decks on
+the current netlists and writes `doc/datasheet.rst` and its plots from the build
+folder of a finished CI run (`build/signoff` after `make signoff`).
