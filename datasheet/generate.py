@@ -83,7 +83,7 @@ TABLE = (
 MERGED = {"function_typical": "function"}
 
 # figures of the model bench that are the model's alone; its others compare it
-MODEL_FIGURES = {"model.fc_vc_min_khz", "model.fc_vc_max_khz", "model.blocker_gain_shift_db"}
+MODEL_FIGURES = {"model.fc_vc_min_khz", "model.fc_vc_max_khz", "model_figures.blocker_gain_shift_db"}
 
 
 # configuration
@@ -746,7 +746,7 @@ MODEL_ROWS = (
 
 def model_parameters(run_spec, corner):
     try:
-        return bench.rebuild(run_spec / "model" / corner)
+        return bench.rebuild(run_spec / "model_figures" / corner)
     except bench.SimulationError as error:
         raise DatasheetError(f"model at {corner}: {error}") from None
 
@@ -765,7 +765,7 @@ def model_section(run_spec, values):
     lines = []
     for label, name, row, unit in MODEL_ROWS:
         for corner in CORNERS:
-            log = run_spec / "model" / corner / "command.log"
+            log = run_spec / "model_figures" / corner / "command.log"
             try:
                 figures = figures_of(log.read_text())
             except OSError as error:

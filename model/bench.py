@@ -190,7 +190,7 @@ def blocker(corner, bank, cap, ota):
     print(f"blocker_gain_shift_db = {worst.gain_db:.4f}")
 
 
-def main():
+def main(part):
     corner = {
         "name": os.environ["SIGNOFF_CORNER"],
         "dir": os.environ["SIGNOFF_DIR"],
@@ -199,6 +199,11 @@ def main():
     }
 
     bank, cap, ota = blocks(corner)
+    if part == "figures":
+        simulate_extensions(corner, bank, cap, ota)
+        report(rebuild(corner["dir"]))
+        blocker(corner, bank, cap, ota)
+        return
 
     # tuning range as the model sees it, at both ends of the Vc sweep
     reach = [cleqf_model.fc(vc, bank, cap, ota, reference=REACH_REFERENCE) for vc in (bank.vc[0], bank.vc[-1])]
@@ -227,10 +232,6 @@ def main():
         print(f"point{index}_fc_model_khz = {fc_model / 1e3:.3f}")
         print(f"point{index}_fc_spice_khz = {fc_spice / 1e3:.3f}")
     print(f"fc_error_pct = {cleqf_model.worst_error_pct(model, reference):.3f}")
-
-    simulate_extensions(corner, bank, cap, ota)
-    report(rebuild(corner["dir"]))
-    blocker(corner, bank, cap, ota)
 
 
 # distortion, noise and offset
@@ -451,8 +452,14 @@ def report(parameters):
 
 
 if __name__ == "__main__":
+    # fc: the tuning curve against the transistors; figures: distortion, noise,
+    # offset and the lasting blocker. They run as two testbenches, so that a
+    # circuit whose gates no longer sit at Vc still gets its fc judged.
+    if len(sys.argv) != 2 or sys.argv[1] not in ("fc", "figures"):
+        print("usage: bench.py fc|figures", file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
+        main(sys.argv[1])
     except KeyError as error:
         print(f"model bench: {error} is not set", file=sys.stderr)
         sys.exit(1)

@@ -257,7 +257,7 @@ def test_model_thd_takes_a_quarter_of_the_level_for_each_input():
 
 def model_run(tmp_path, text):
     for corner in generate.CORNERS:
-        folder = tmp_path / "model" / corner
+        folder = tmp_path / "model_figures" / corner
         folder.mkdir(parents=True)
         write(folder / "command.log", text)
     return tmp_path
