@@ -26,13 +26,15 @@ switch holds it there while the OTAs start after power-down.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-51b71aa (2026-12-25, CI took 17 minutes on 8 cores), at the five corners of
-`signoff/cleqf.limits.toml`. In every macro testbench the resistor bank is the one
-drawn by `layout/qfg_bank.py` and extracted by Magic (capacitance only); the OTAs, the
-bias, the wake-up control and the input switches are schematics with junction areas
-and estimated wire loads, and the routes between blocks carry estimated loads. The
-status column says "extracted" for figures with the extracted bank. The worst corner
-is named.
+e84ced3 (2026-12-25), at the five corners of `signoff/cleqf.limits.toml`. Every
+transistor figure in it is the same, to the printed digits, as in the run of commit
+51b71aa earlier that day, which took 17 minutes on 8 cores with the machine to
+itself. In every macro testbench the resistor bank is the one drawn by
+`layout/qfg_bank.py` and extracted by Magic (capacitance only); the OTAs, the bias,
+the wake-up control and the input switches are schematics with junction areas and
+estimated wire loads, and the routes between blocks carry estimated loads. The
+status column says "extracted" for figures with the extracted bank, and "model"
+for the model's. The worst corner is named.
 
 | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -63,6 +65,10 @@ is named.
 | fc error after a 1 us pd pulse retunes 80 to 40 kHz | at most 2% | 0.94% | 1.20% (ff_hot) | met, extracted |
 | model's fc against the transistors | at most 5% | 0.68% | 1.53% (ss_cold) | met, model against extracted |
 | model's fc with Vc = 0.8 V / vdd | at most 40 / at least 80 kHz | 0.24 / 191 kHz | 1.56 (ff_hot) / 99 kHz (ss_hot) | met, model |
+| passband gain change under a lasting full-scale 300 kHz blocker, worst Vc for 40 to 80 kHz | at most 1 dB | 0.32 dB | 0.77 dB (ss_cold) | met, model with the leak and coupling of the extracted bank |
+| model's THD at fc = 80 / 40 kHz (transistors above) | | -66.8 / -56.5 dBc | -55.4 (ff_cold) / -43.7 dBc (ff_cold) | printed, model |
+| model's output noise (transistors above) | | 82.5 uVrms | 94.6 uVrms (ff_hot) | printed, model |
+| model's output offset sigma (transistors above) | | 2.91 mV | | printed, model |
 
 The bank alone (`signoff/qfg_bank.toml`, same run): DRC clean in KLayout and Magic,
 LVS matched by netgen (236 devices, 14 ports), 552.7 fF of extracted wiring, an area
@@ -70,13 +76,13 @@ of 5702 um2 (103.5 by 55.1 um), and the gate coupling ratio of the R1 gate 0.958
 (ss_cold) to 0.971 against at least 0.953.
 
 That run ends with SIGNOFF PASS for both `signoff/cleqf.toml` and
-`signoff/qfg_bank.toml`. What is not met or not built yet stands in
-`signoff/pending`: the lasting-blocker gain shift and the model's distortion, noise
-and offset (not built yet), the OTAs' common-mode accuracy under mismatch, the
-response under mismatch at ff_cold, the wake-up under mismatch and at one crossing,
-the retune at one crossing, and the datasheet. The thinnest margins in CI are the
-tone present at the release (-50.6 against -50 dBc at ff_cold) and the stretch
-wake-up (15.8 against 16 us).
+`signoff/qfg_bank.toml`. What is not met yet stands in `signoff/pending`: the
+OTAs' common-mode accuracy under mismatch, and what follows from it (the response
+under mismatch at ff_cold, the wake-up under mismatch and at one crossing), and
+the retune at one crossing. The thinnest margins in CI are the tone present at the
+release (-50.6 against -50 dBc at ff_cold) and the stretch wake-up (15.8 against
+16 us). The model's figures beside the transistors' are in the datasheet
+(`doc/datasheet.rst`).
 
 The tuning curve is steep: at tt fc goes from 40 to 80 kHz as Vc goes from about
 1.09 to 1.21 V. Runs at process and supply crossings outside CI are kept in
