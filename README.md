@@ -96,8 +96,8 @@ table in `doc/design_review.rst`. The drawn bank is shown in `doc/qfg_bank.png`.
 | vdd, vss | supply | 1.45 to 1.65 V | one supply |
 | inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. For about 1 us around the release of the gates (1.1 to 1.7 us before it until 0.2 to 0.5 us after), R1 is fed from the outputs and the pins see no load. A DC input is stored correctly, a 300 kHz blocker present at the wake-up reaches the gates at about 0.07 of its amplitude, and a full-scale 10 kHz tone present at the release leaves its HD2 at -50.6 dBc or better (ff_cold, fc = 40 kHz), since the R2 to R4 gates still store part of it. |
 | outp, outn | output | common mode equal to the input's | drives 2 pF per side, no resistive load |
-| vc | input | 0.8 V to vdd | tuning voltage, from a DAC of up to 10 kOhm, valid before pd falls, draws leakage only |
-| pd | input | CMOS, active high | power-down, held high while vdd ramps, wake-up runs on its falling edge |
+| vc | input | 0.8 V to vdd | tuning voltage, from a DAC of up to 10 kOhm, final before pd falls, draws leakage only. A Vc that follows the supply (a DAC referenced to vdd) needs pd held high until vdd has settled, because the gates take the Vc of the moment when they are released. |
+| pd | input | CMOS, active high | power-down, held high while vdd ramps, wake-up runs on its falling edge. A ramp with pd low also ends in a working filter, but only with a Vc that is final before the bias starts. |
 | ibias | input | 1 uA into the pin | reference current, off while pd is high |
 
 A change of Vc while the filter runs reaches the gates only through the leak, with a
@@ -113,7 +113,7 @@ a new Vc at once.
 | extracted netlist | `build/signoff/qfg_bank/netlists/qfg_bank.spice` | written by `signoff run signoff/qfg_bank.toml` (Magic, capacitance only), never committed |
 | model | `model/cleqf_model.py` | numpy and scipy, parameters from block testbenches at each corner (`model/bench.py`) |
 | testbenches | `benches/*.sp`, `benches/blocks/*.sp` | ngspice decks of the macro and of single blocks |
-| datasheet | [`doc/datasheet.rst`](doc/datasheet.rst) | generated from a CI run's figures by `datasheet/build.py` |
+| datasheet | [`doc/datasheet.rst`](doc/datasheet.rst) | generated from a CI run's figures by `datasheet/generate.py` |
 
 Only the resistor bank is drawn. The OTAs, the bias, the wake-up control and the
 input switches are schematics, and the routes between blocks carry estimated
