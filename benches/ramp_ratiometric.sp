@@ -28,7 +28,7 @@ xdut inp inn outp outn vc pd ibias vdd 0 cleqf
 
 .control
 set num_threads=1
-save outp outn inp inn vdd vc xdut.xcore.rst_b
+save outp outn inp inn vdd vc xdut.xcore.rst_b xdut.xcore.xbank.g1p xdut.xcore.xbank.g4p
 
 * expected gain of the awake filter, Vc at 0.8 of the final supply
 ac lin 1 10k 10k
@@ -49,6 +49,14 @@ let release_us = (release - ramp) * 1e6
 let release_vc_v = release_vc
 echo "release_after_ramp_us = $&release_us"
 echo "release_vc_v = $&release_vc_v"
+
+* what the gates of R1 and R4 hold against Vc when the measurement starts
+foreach gate g1p g4p
+  let offset = v(xdut.xcore.xbank.$gate) - v(vc)
+  meas tran gate_error find offset at=$&start
+  let gate_mv = gate_error * 1000
+  echo "gate_$gate = $&gate_mv mV"
+end
 
 linearize v(outp) v(outn) v(inp) v(inn)
 let keep = time ge start

@@ -61,6 +61,9 @@ TABLE = (
     Entry("THD after a wake-up under a full-scale 300 kHz blocker, 8 phases", "blocker_wake_thd"),
     Entry("HD2 of a full-scale 10 kHz tone present at the release, fc = 40 kHz", "tone_wake"),
     Entry("Output noise, 100 Hz to 500 kHz, fc = 60 kHz", "noise"),
+    Entry("PSRR at 1, 10, 60 and 300 kHz, fc = 60 kHz, 10 mismatch samples at tt", "psrr"),
+    Entry("CMRR at 1, 10, 60 and 300 kHz, fc = 60 kHz, 10 mismatch samples at tt", "cmrr"),
+    Entry("IM3 at 10 kHz of 100 mVpk tones at 170 and 330 kHz, fc = 60 kHz", "im3_oob"),
     Entry("Active power", "active_power"),
     Entry("Supply current in power-down", "pd_current"),
     Entry("Input pin current in power-down", "pd_input_current"),
@@ -73,6 +76,7 @@ TABLE = (
     Entry("Unity-gain frequency in place", "ugf"),
     Entry("OTA tail headroom, fc = 80 kHz", "tail_headroom"),
     Entry("10 kHz gain error after a supply ramp with pd low, 100 us and 1 ms", "ramp"),
+    Entry("The same after a 1 ms ramp with Vc = 0.8 vdd, pd high until 50 us after it", "ramp_ratiometric"),
     Entry("fc error after a 1 us pd pulse retunes 80 to 40 kHz", "retune"),
     Entry("Model's fc against the transistors", "model_fc"),
     Entry("Model's fc, Vc = 0.8 V", "model_reach_low"),
@@ -308,8 +312,90 @@ def rule_figures(values, rows):
         tone_worst=worst_of("tone_wake"),
         retune_worst=worst_of("retune"),
         ramp_worst=worst_of("ramp"),
+        ratiometric_worst=worst_of("ramp_ratiometric"),
         wake_worst=worst_of("wakeup"),
     )
+
+
+# rejection and intermodulation
+
+REJECTION_KHZ = (1, 10, 60, 300)
+REJECTION_ROWS = ("psrr", "cmrr")
+
+
+def rejection_by_frequency(texts, values, rows):
+    """Worst sample of each rejection row at each frequency, from the samples' logs.
+
+    texts holds the log of every sample. Each log prints psrr_<f> and cmrr_<f>
+    (f in Hz, as 1e3) beside the row's own figure, and the values that the logs
+    give must be those of the run's values.
+    """
+    if not texts:
+        raise DatasheetError("no sample of the rejection bench")
+    found = {row: {khz: [] for khz in REJECTION_KHZ} for row in REJECTION_ROWS}
+    for text in texts:
+        figures = figures_of(text)
+        for row in REJECTION_ROWS:
+            for khz in REJECTION_KHZ:
+                name = f"{row}_{khz:g}e3"
+                if name not in figures:
+                    raise DatasheetError(f"a rejection sample printed no {name}")
+                found[row][khz].append(figures[name])
+    worst_of = {}
+    for row in REJECTION_ROWS:
+        logged = sorted(value for numbers in found[row].values() for value in numbers)
+        run = sorted(value for _, value, _ in values.get(row, []))
+        if len(logged) != len(run) or not all(math.isclose(a, b, rel_tol=1e-4) for a, b in zip(logged, run)):
+            raise DatasheetError(f"the rejection samples' logs do not give the run's {row} values")
+        pick = max if "max" in rows[row] else min
+        worst_of[row] = {khz: pick(numbers) for khz, numbers in found[row].items()}
+    return worst_of
+
+
+def intermodulation(texts, values):
+    """(corner, IM3 dBc, IIP3 mVpk, IIP3 dBV) at each corner, from the im3_oob logs by corner."""
+    lines = []
+    for corner in CORNERS:
+        if corner not in texts:
+            raise DatasheetError(f"no im3_oob run at {corner}")
+        figures = figures_of(texts[corner])
+        try:
+            im3, iip3_mvpk, iip3_dbv = (figures[name] for name in ("im3_oob_dbc", "iip3_mvpk", "iip3_dbv"))
+        except KeyError as error:
+            raise DatasheetError(f"the im3_oob run at {corner} printed no {error}") from None
+        if not math.isclose(im3, ci_value(values, "im3_oob", corner), rel_tol=1e-4):
+            raise DatasheetError(f"the im3_oob log at {corner} does not give the run's value")
+        lines.append((corner, im3, iip3_mvpk, iip3_dbv))
+    return lines
+
+
+def read_logs(folders):
+    texts = []
+    for folder in folders:
+        try:
+            text = (folder / "run.log").read_text()
+            bench.check_log(text)
+        except OSError as error:
+            raise DatasheetError(str(error)) from None
+        except bench.SimulationError as error:
+            raise DatasheetError(f"{folder}: {error}") from None
+        texts.append(text)
+    return texts
+
+
+def rejection_section(run_spec, values, rows):
+    samples = sorted((run_spec / "rejection").glob("tt_sample_*"))
+    worst_of = rejection_by_frequency(read_logs(samples), values, rows)
+    lines = [[f"{khz:g}", number(worst_of["psrr"][khz]), number(worst_of["cmrr"][khz])]
+             for khz in REJECTION_KHZ]
+    rejection_table = list_table(["Frequency (kHz)", "PSRR (dB)", "CMRR (dB)"], lines)
+
+    folders = [run_spec / "im3_oob" / corner for corner in CORNERS]
+    texts = dict(zip(CORNERS, read_logs(folders)))
+    lines = [[corner, number(im3), number(iip3_mvpk), number(iip3_dbv)]
+             for corner, im3, iip3_mvpk, iip3_dbv in intermodulation(texts, values)]
+    im3_table = list_table(["Corner", "IM3 (dBc)", "IIP3 (mVpk differential)", "IIP3 (dBV)"], lines)
+    return dict(rejection_samples=len(samples), rejection_table=rejection_table, im3_table=im3_table)
 
 
 # model
@@ -859,6 +945,7 @@ def main(argv=None):
             [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
               corner.get("res", "typical")] for corner in corners]),
         **rule_figures(values, rows),
+        **rejection_section(run_spec, values, rows),
         **tuning_section(run_spec, options.out),
         **curve_section(options.curves, run_spec, values, options.out),
         **model_section(run_spec, values),

@@ -224,4 +224,19 @@ under "Covered by" come from the CI run named in the README.
      - ``bank_junction`` and ``bank_gatecap`` in ``benches/blocks/`` at the five
        corners (outside CI); own row ``blocker_gain_shift`` from the model, whose
        leak I-V and coupling are simulated on the drawn bank at each corner
+   * - R16
+     - A receiver makes Vc with a DAC referenced to vdd, so Vc follows a 1 ms
+       supply ramp (Vc = 0.8 vdd). With pd low through the ramp the bias starts
+       mid-ramp and the gates are released at the Vc of that moment: 0.998 V at
+       tt and 1.066 V at ss_cold, 195 and 81 us before the ramp ends. From 110 us
+       after the ramp the R1 gates are still 240 and 94 mV under Vc, and the
+       10 kHz gain is off by 1.05 and 0.65 dB (``ramp_ratiometric`` with
+       pdlow=1, extracted bank, run outside CI).
+     - medium
+     - Not changed in the circuit. Vc must be final before the bias starts, so a
+       Vc that follows the supply needs pd held high until the supply has
+       settled. With pd high until 50 us after the ramp the error is 0.045 dB at
+       tt and 0.013 dB at ss_cold.
+     - own row ``ramp_ratiometric`` (pd high until 50 us after the ramp, every
+       corner), the datasheet's wake-up rules
 

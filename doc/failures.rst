@@ -226,6 +226,13 @@ gates at the wrong Vc (5.7 dB of gain error after a 1 ms ramp), which is outside
 pin's rules, since vc must be valid before the wake-up. The ramp testbench now keeps
 vc steady.
 
+In the rejection testbench the first figures were made with ``let`` in the plot of
+each AC analysis, and the ``destroy`` that follows removed them, so the run ended
+in ngspice errors. Each gain is now copied into a variable before the plot goes.
+The ratiometric ramp testbench first read Vc at the release edge itself, where
+rst_b kicks the vc net through the reset switches, and printed 1.270 V against
+1.240 V at tt. It now reads Vc 200 ns before the release.
+
 A planned fault that the filter does not notice
 -----------------------------------------------
 The plan had a planted fault that leaves out a drain coupling capacitor, aimed at
@@ -483,3 +490,24 @@ at tt from 1.20 (schematic) to 0.74 (drawn), and the lasting-blocker gain change
 from 0.29 to 0.32 dB (``model`` at tt). Every macro testbench in CI simulates the
 extracted bank, so its figures carry the drawn junction. The bank is left as
 drawn, and the schematic's figure is the optimistic one.
+
+Supply and common-mode rejection above fc
+-----------------------------------------
+The ``psrr`` and ``cmrr`` rows judge the wanted gain against the gain from vdd, or
+from both inputs alike, to the differential output at the same frequency. With
+10 fixed-seed samples at tt (``rejection``, extracted bank) the worst sample gives
+53.4 dB of PSRR and 54.1 dB of CMRR at 1 and 10 kHz, 50.6 and 49.8 dB at 60 kHz,
+and only 35.3 and 29.3 dB at 300 kHz, against 50 dB. The path from either
+disturbance to the output is nearly flat with frequency in the samples (about
+-54 dB at 1 kHz and -57 dB at 300 kHz for the worst CMRR sample), while the
+wanted gain at 300 kHz is -28 dB, so the rejection above fc falls with it.
+
+Without mismatch the schematic bank gives 134.9 dB of PSRR and 133.5 dB of CMRR
+at 300 kHz (tt), but the drawn bank only 52.0 and 49.6 dB, and 48.5 dB of CMRR at
+ff_hot (``rejection`` with ``--samples 0`` at the five corners). Its conversion
+rises by 20 dB a decade (PSRR 101.7 dB at 1 kHz, 81.7 dB at 10 kHz at tt), so it
+is capacitive: the two halves of the drawn bank are not mirror images (for
+example 19.4 fF of wiring from g1p to vss against 18.0 fF from g1n). Neither part was
+worked on here, because the cure lies in the OTAs and in the bank's drawing.
+Both rows are listed in ``signoff/pending``.
+

@@ -279,3 +279,92 @@ def test_model_table_sets_the_model_beside_the_rows(tmp_path):
 def test_model_table_needs_every_figure(tmp_path):
     with pytest.raises(generate.DatasheetError):
         generate.model_section(model_run(tmp_path, MODEL_LOG.replace("model_noise_uvrms", "noise")), {})
+
+
+# rejection and intermodulation
+
+REJECTION_ROWS = {"psrr": {"name": "psrr", "min": 50}, "cmrr": {"name": "cmrr", "min": 50}}
+
+
+def rejection_log(psrr, cmrr):
+    lines = []
+    for khz, high, low in zip(generate.REJECTION_KHZ, psrr, cmrr):
+        lines += [f"gain_{khz}e3 = -0.02 dB", f"psrr_{khz}e3 = {high} dB", f"cmrr_{khz}e3 = {low} dB",
+                  f"psrr_db = {high}", f"cmrr_db = {low}"]
+    return "\n".join(lines) + "\n"
+
+
+def rejection_values(*samples):
+    values = {"psrr": [], "cmrr": []}
+    for index, (psrr, cmrr) in enumerate(samples, 1):
+        values["psrr"] += [(f"tt sample {index}", value, "dB") for value in psrr]
+        values["cmrr"] += [(f"tt sample {index}", value, "dB") for value in cmrr]
+    return values
+
+
+FIRST = ([58.3, 58.3, 60.6, 48.1], [59.2, 59.3, 66.0, 41.2])
+SECOND = ([53.5, 63.4, 50.6, 35.3], [54.4, 54.1, 49.8, 49.6])
+
+
+@pytest.mark.parametrize("samples", [(FIRST, SECOND), (SECOND, FIRST)])
+def test_rejection_takes_the_worst_sample_at_each_frequency(samples):
+    texts = [rejection_log(*sample) for sample in samples]
+    worst = generate.rejection_by_frequency(texts, rejection_values(*samples), REJECTION_ROWS)
+    assert worst["psrr"] == {1: 53.5, 10: 58.3, 60: 50.6, 300: 35.3}
+    assert worst["cmrr"] == {1: 54.4, 10: 54.1, 60: 49.8, 300: 41.2}
+
+
+def test_rejection_logs_must_give_the_run_values():
+    texts = [rejection_log(*FIRST), rejection_log(*SECOND)]
+    values = rejection_values(FIRST, SECOND)
+    values["cmrr"][3] = ("tt sample 1", 61.2, "dB")
+    with pytest.raises(generate.DatasheetError):
+        generate.rejection_by_frequency(texts, values, REJECTION_ROWS)
+    with pytest.raises(generate.DatasheetError):
+        generate.rejection_by_frequency(texts[:1], rejection_values(FIRST, SECOND), REJECTION_ROWS)
+
+
+def test_rejection_needs_every_frequency():
+    text = rejection_log(*FIRST).replace("psrr_60e3", "psrr_61e3")
+    with pytest.raises(generate.DatasheetError):
+        generate.rejection_by_frequency([text], rejection_values(FIRST), REJECTION_ROWS)
+    with pytest.raises(generate.DatasheetError):
+        generate.rejection_by_frequency([], {}, REJECTION_ROWS)
+
+
+def im3_log(im3, iip3_mvpk):
+    return (f"tone_mvpk = 99.69\nproduct_uvpk = 43.8\nim3_oob_dbc = {im3}\n"
+            f"iip3_mvpk = {iip3_mvpk}\niip3_dbv = {20 * np.log10(iip3_mvpk / 1000)}\n")
+
+
+def test_intermodulation_by_corner():
+    texts = {corner: im3_log(-67.1 + index, 4755.0 - 100 * index)
+             for index, corner in enumerate(generate.CORNERS)}
+    values = {"im3_oob": [(corner, -67.1 + index, "dBc") for index, corner in enumerate(generate.CORNERS)]}
+    lines = generate.intermodulation(texts, values)
+    assert [line[0] for line in lines] == list(generate.CORNERS)
+    corner, im3, iip3_mvpk, iip3_dbv = lines[0]
+    assert (corner, im3, iip3_mvpk) == ("tt", -67.1, 4755.0)
+    assert iip3_dbv == pytest.approx(13.54, abs=0.01)
+
+    values["im3_oob"][1] = ("ss_cold", -60.0, "dBc")
+    with pytest.raises(generate.DatasheetError):
+        generate.intermodulation(texts, values)
+
+
+def test_intermodulation_needs_every_corner_and_figure():
+    texts = {corner: im3_log(-67.1, 4755.0) for corner in generate.CORNERS}
+    values = {"im3_oob": [(corner, -67.1, "dBc") for corner in generate.CORNERS]}
+    texts["ff_hot"] = texts["ff_hot"].replace("iip3_mvpk", "iip3")
+    with pytest.raises(generate.DatasheetError):
+        generate.intermodulation(texts, values)
+    del texts["ff_hot"]
+    with pytest.raises(generate.DatasheetError):
+        generate.intermodulation(texts, values)
+
+
+def test_every_row_of_the_configuration_is_in_the_table():
+    rows, corners = generate.read_config(generate.ROOT / "signoff" / "cleqf.toml")
+    named = {entry.row for entry in generate.TABLE} | {entry.stretch for entry in generate.TABLE if entry.stretch}
+    assert set(rows) == named | set(generate.MERGED)
+    assert [corner["name"] for corner in corners] == list(generate.CORNERS)

@@ -79,7 +79,8 @@ That run ends with SIGNOFF PASS for both `signoff/cleqf.toml` and
 `signoff/qfg_bank.toml`. What is not met yet stands in `signoff/pending`: the
 OTAs' common-mode accuracy under mismatch, and what follows from it (the response
 under mismatch at ff_cold, the wake-up under mismatch and at one crossing), and
-the retune at one crossing. The thinnest margins in CI are the tone present at the
+the retune at one crossing, and the supply and common-mode rejection at 60 and
+300 kHz under mismatch (`psrr` and `cmrr`, added after that run). The thinnest margins in CI are the tone present at the
 release (-50.6 against -50 dBc at ff_cold) and the stretch wake-up (15.8 against
 16 us). The model's figures beside the transistors' are in the datasheet
 (`doc/datasheet.rst`).
@@ -96,7 +97,7 @@ table in `doc/design_review.rst`. The drawn bank is shown in `doc/qfg_bank.png`.
 | vdd, vss | supply | 1.45 to 1.65 V | one supply |
 | inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. For about 1 us around the release of the gates (1.1 to 1.7 us before it until 0.2 to 0.5 us after), R1 is fed from the outputs and the pins see no load. A DC input is stored correctly, a 300 kHz blocker present at the wake-up reaches the gates at about 0.07 of its amplitude, and a full-scale 10 kHz tone present at the release leaves its HD2 at -50.6 dBc or better (ff_cold, fc = 40 kHz), since the R2 to R4 gates still store part of it. |
 | outp, outn | output | common mode equal to the input's | drives 2 pF per side, no resistive load |
-| vc | input | 0.8 V to vdd | tuning voltage, from a DAC of up to 10 kOhm, valid before pd falls, draws leakage only |
+| vc | input | 0.8 V to vdd | tuning voltage, from a DAC of up to 10 kOhm, final before pd falls, draws leakage only. A Vc that follows vdd (a DAC referenced to it) needs pd held high until vdd has settled. |
 | pd | input | CMOS, active high | power-down, held high while vdd ramps, wake-up runs on its falling edge |
 | ibias | input | 1 uA into the pin | reference current, off while pd is high |
 
