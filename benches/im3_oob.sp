@@ -2,6 +2,7 @@ cleqf out-of-band intermodulation: tones at 170 and 330 kHz, product at 10 kHz, 
 .include cells/cleqf.spice
 .param vcm=0.35 vcv=1.2 tone=50m start=12u
 .options reltol=1e-4
+.csparam tone={tone}
 
 * two tones per side, opposite phase, ac 1 differential for the search
 * The tones start after the gates are released, 10 us after pd falls.
@@ -47,7 +48,7 @@ foreach f 170e3 330e3
 end
 let w = 2 * pi * 10e3 * t
 let product = 2 * sqrt(mean(vo * cos(w))^2 + mean(vo * sin(w))^2) / $wanted
-if $tone_170e3 < 0.05
+if $tone_170e3 < tone
   echo "error: the tones are missing at the input"
   quit 1
 end

@@ -498,9 +498,10 @@ from both inputs alike, to the differential output at the same frequency. With
 10 fixed-seed samples at tt (``rejection``, extracted bank) the worst sample gives
 53.4 dB of PSRR and 54.1 dB of CMRR at 1 and 10 kHz, 50.6 and 49.8 dB at 60 kHz,
 and only 35.3 and 29.3 dB at 300 kHz, against 50 dB. The path from either
-disturbance to the output is nearly flat with frequency in the samples (about
--54 dB at 1 kHz and -57 dB at 300 kHz for the worst CMRR sample), while the
-wanted gain at 300 kHz is -28 dB, so the rejection above fc falls with it.
+disturbance to the output falls by 10 dB at most from 1 to 300 kHz in the
+samples (from -54 to -57 dB for the worst CMRR sample, from -54 to -63 dB for
+PSRR), while the wanted gain falls to -28 dB, so the rejection above fc falls
+with it.
 
 Without mismatch the schematic bank gives 134.9 dB of PSRR and 133.5 dB of CMRR
 at 300 kHz (tt), but the drawn bank only 52.0 and 49.6 dB, and 48.5 dB of CMRR at
@@ -511,3 +512,25 @@ example 19.4 fF of wiring from g1p to vss against 18.0 fF from g1n). Neither par
 worked on here, because the cure lies in the OTAs and in the bank's drawing.
 Both rows are listed in ``signoff/pending``.
 
+
+A 10 kHz product that does not fall as the cube
+-----------------------------------------------
+The ``im3_oob`` testbench gives its third-order intercept by extrapolating from
+tones of 100 mV differential peak, which assumes that the product falls as the
+cube of the level. It does not. With 10 mV tones the 10 kHz output is still
+3.0 uV at tt and 3.65 uV at ff_cold (-70.4 and -68.7 dBc), against 43.8 and
+300 uV with 100 mV tones, and 50 mV tones give 15.7 uV at ff_cold
+(``im3_oob`` with ``tone`` set to 5m and 25m, extracted bank, run outside CI).
+The product is a clean 10 kHz tone that needs both tones (13 nV with the 330 kHz
+tone off), the input pins carry none of it (9 nV), and it is the same with
+reltol 1e-5 and with a 5 ns step, so it is neither the window, the simulator's
+tolerance nor the testbench.
+
+Part of it is the transistor model. A probe deck of one bank finger (three
+nfet_01v8 of W 0.5 / L 15 in series, gate fixed at 1.155 V, ends driven in
+opposite phase about 0.35 V, tt) gives a 2 x 170 - 330 kHz current of -82.9,
+-64.7 and -43.9 dBc of the tone current at 1, 10 and 100 mV of differential
+drive, so it grows as the square of the level and not as the cube. The model is
+not smooth enough at Vds = 0, which every resistor of the filter crosses. The
+rest of the macro's behaviour was not traced. The printed intercept is kept as
+the extrapolation from 100 mV and is not a small-signal figure.
