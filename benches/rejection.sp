@@ -19,8 +19,8 @@ set target = 60e3
 
 .control
 * each rejection against the wanted gain at the same frequency
-* Without mismatch the macro is nearly symmetric and the rejections are very
-* large, so the output is floored at 1e-12 V to keep the figure finite.
+* With the schematic bank and no mismatch the rejections pass 130 dB, so the
+* output is floored at 1e-12 V to keep the figures finite.
 foreach f 1e3 10e3 60e3 300e3
   alter vsup acmag = 0
   alter vinp acmag = 0.5
@@ -50,6 +50,7 @@ foreach f 1e3 10e3 60e3 300e3
   let cmrr = 20 * log10($wanted / $common)
   let gain_db = 20 * log10($wanted)
   echo "gain_$f = $&gain_db dB"
+  * by frequency for the datasheet, then once more under the row's name
   echo "psrr_$f = $&psrr dB"
   echo "cmrr_$f = $&cmrr dB"
   echo "psrr_db = $&psrr"
