@@ -394,7 +394,7 @@ def rejection_section(run_spec, values, rows):
     texts = dict(zip(CORNERS, read_logs(folders)))
     lines = [[corner, number(im3), number(iip3_mvpk), number(iip3_dbv)]
              for corner, im3, iip3_mvpk, iip3_dbv in intermodulation(texts, values)]
-    im3_table = list_table(["Corner", "IM3 (dBc)", "IIP3 (mVpk differential)", "IIP3 (dBV)"], lines)
+    im3_table = list_table(["Corner", "IM3 (dBc)", "IIP3 (mVpk differential)", "IIP3 (dBV, peak)"], lines)
     return dict(rejection_samples=len(samples), rejection_table=rejection_table, im3_table=im3_table)
 
 
