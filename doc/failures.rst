@@ -508,9 +508,10 @@ at 300 kHz (tt), but the drawn bank only 52.0 and 49.6 dB, and 48.5 dB of CMRR a
 ff_hot (``rejection`` with ``--samples 0`` at the five corners). Its conversion
 rises by 20 dB a decade (PSRR 101.7 dB at 1 kHz, 81.7 dB at 10 kHz at tt), so it
 is capacitive: the two halves of the drawn bank are not mirror images (for
-example 19.4 fF of wiring from g1p to vss against 18.0 fF from g1n). Neither part was
-worked on here, because the cure lies in the OTAs and in the bank's drawing.
-Both rows are listed in ``signoff/pending``.
+example 19.4 fF of wiring from g1p to vss against 18.0 fF from g1n). Under
+mismatch it hardly counts: the same 10 samples with the schematic bank give 35.7
+and 29.0 dB at 300 kHz. The mismatch path was not traced to a block, and nothing
+was changed in the circuit. Both rows are listed in ``signoff/pending``.
 
 
 A 10 kHz product that does not fall as the cube
