@@ -226,6 +226,13 @@ gates at the wrong Vc (5.7 dB of gain error after a 1 ms ramp), which is outside
 pin's rules, since vc must be valid before the wake-up. The ramp testbench now keeps
 vc steady.
 
+In the rejection testbench the first figures were made with ``let`` in the plot of
+each AC analysis, and the ``destroy`` that follows removed them, so the run ended
+in ngspice errors. Each gain is now copied into a variable before the plot goes.
+The ratiometric ramp testbench first read Vc at the release edge itself, where
+rst_b kicks the vc net through the reset switches, and printed 1.270 V against
+1.240 V at tt. It now reads Vc 200 ns before the release.
+
 A planned fault that the filter does not notice
 -----------------------------------------------
 The plan had a planted fault that leaves out a drain coupling capacitor, aimed at
@@ -483,3 +490,48 @@ at tt from 1.20 (schematic) to 0.74 (drawn), and the lasting-blocker gain change
 from 0.29 to 0.32 dB (``model`` at tt). Every macro testbench in CI simulates the
 extracted bank, so its figures carry the drawn junction. The bank is left as
 drawn, and the schematic's figure is the optimistic one.
+
+Supply and common-mode rejection above fc
+-----------------------------------------
+The ``psrr`` and ``cmrr`` rows judge the wanted gain against the gain from vdd, or
+from both inputs alike, to the differential output at the same frequency. With
+10 fixed-seed samples at tt (``rejection``, extracted bank) the worst sample gives
+53.4 dB of PSRR and 54.1 dB of CMRR at 1 and 10 kHz, 50.6 and 49.8 dB at 60 kHz,
+and only 35.3 and 29.3 dB at 300 kHz, against 50 dB. The path from either
+disturbance to the output falls by 10 dB at most from 1 to 300 kHz in the
+samples (from -54 to -57 dB for the worst CMRR sample, from -54 to -63 dB for
+PSRR), while the wanted gain falls to -28 dB, so the rejection above fc falls
+with it.
+
+Without mismatch the schematic bank gives 134.9 dB of PSRR and 133.5 dB of CMRR
+at 300 kHz (tt), but the drawn bank only 52.0 and 49.6 dB, and 48.5 dB of CMRR at
+ff_hot (``rejection`` with ``--samples 0`` at the five corners). Its conversion
+rises by 20 dB a decade (PSRR 101.7 dB at 1 kHz, 81.7 dB at 10 kHz at tt), so it
+is capacitive: the two halves of the drawn bank are not mirror images (for
+example 19.4 fF of wiring from g1p to vss against 18.0 fF from g1n). Under
+mismatch it hardly counts: the same 10 samples with the schematic bank give 35.7
+and 29.0 dB at 300 kHz. The mismatch path was not traced to a block, and nothing
+was changed in the circuit. Both rows are listed in ``signoff/pending``.
+
+
+A 10 kHz product that does not fall as the cube
+-----------------------------------------------
+The ``im3_oob`` testbench gives its third-order intercept by extrapolating from
+tones of 100 mV differential peak, which assumes that the product falls as the
+cube of the level. It does not. With 10 mV tones the 10 kHz output is still
+3.0 uV at tt and 3.65 uV at ff_cold (-70.4 and -68.7 dBc), against 43.8 and
+300 uV with 100 mV tones, and 50 mV tones give 15.7 uV at ff_cold
+(``im3_oob`` with ``tone`` set to 5m and 25m, extracted bank, run outside CI).
+The product is a clean 10 kHz tone that needs both tones (13 nV with the 330 kHz
+tone off), the input pins carry none of it (9 nV), and it is the same with
+reltol 1e-5 and with a 5 ns step, so it is neither the window, the simulator's
+tolerance nor the testbench.
+
+Part of it is the transistor model. A probe deck of one bank finger (three
+nfet_01v8 of W 0.5 / L 15 in series, gate fixed at 1.155 V, ends driven in
+opposite phase about 0.35 V, tt) gives a 2 x 170 - 330 kHz current of -82.9,
+-64.7 and -43.9 dBc of the tone current at 1, 10 and 100 mV of differential
+drive, so it grows as the square of the level and not as the cube. The model is
+not smooth enough at Vds = 0, which every resistor of the filter crosses. The
+rest of the macro's behaviour was not traced. The printed intercept is kept as
+the extrapolation from 100 mV and is not a small-signal figure.

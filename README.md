@@ -79,7 +79,8 @@ That run ends with SIGNOFF PASS for both `signoff/cleqf.toml` and
 `signoff/qfg_bank.toml`. What is not met yet stands in `signoff/pending`: the
 OTAs' common-mode accuracy under mismatch, and what follows from it (the response
 under mismatch at ff_cold, the wake-up under mismatch and at one crossing), and
-the retune at one crossing. The thinnest margins in CI are the tone present at the
+the retune at one crossing, and the supply and common-mode rejection at 60 and
+300 kHz under mismatch (`psrr` and `cmrr`, added after that run). The thinnest margins in CI are the tone present at the
 release (-50.6 against -50 dBc at ff_cold) and the stretch wake-up (15.8 against
 16 us). The model's figures beside the transistors' are in the datasheet
 (`doc/datasheet.rst`).
