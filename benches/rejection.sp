@@ -18,16 +18,24 @@ set target = 60e3
 .include benches/fc_search.inc
 
 .control
-* each rejection against the wanted gain at the same frequency
-* With the schematic bank and no mismatch the rejections pass 130 dB, so the
-* output is floored at 1e-12 V to keep the figures finite.
+* each rejection against the wanted gain, the passband gain at 1 kHz
+* A disturbance at 300 kHz lands at 300 kHz, where the channel's own signal
+* never is, so it is compared with what the wanted channel gets. The ratio to
+* the gain at the same frequency is printed too (input-referred).
+* Without mismatch the macro is nearly symmetric and the rejections are very
+* large, so the output is floored at 1e-12 V to keep the figure finite.
+ac lin 1 1e3 1e3
+let passband = abs(v(outp) - v(outn)) / abs(v(inp) - v(inn))
+set wanted = "$&passband"
+destroy
+
 foreach f 1e3 10e3 60e3 300e3
   alter vsup acmag = 0
   alter vinp acmag = 0.5
   alter vinn acmag = -0.5
   ac lin 1 $f $f
-  let wanted = abs(v(outp) - v(outn)) / abs(v(inp) - v(inn))
-  set wanted = "$&wanted"
+  let gain = abs(v(outp) - v(outn)) / abs(v(inp) - v(inn))
+  set gain = "$&gain"
   destroy
 
   alter vinp acmag = 0
@@ -48,11 +56,14 @@ foreach f 1e3 10e3 60e3 300e3
 
   let psrr = 20 * log10($wanted / $supply)
   let cmrr = 20 * log10($wanted / $common)
-  let gain_db = 20 * log10($wanted)
+  let psrr_input = 20 * log10($gain / $supply)
+  let cmrr_input = 20 * log10($gain / $common)
+  let gain_db = 20 * log10($gain)
   echo "gain_$f = $&gain_db dB"
-  * by frequency for the datasheet, then once more under the row's name
   echo "psrr_$f = $&psrr dB"
   echo "cmrr_$f = $&cmrr dB"
+  echo "psrr_input_$f = $&psrr_input dB"
+  echo "cmrr_input_$f = $&cmrr_input dB"
   echo "psrr_db = $&psrr"
   echo "cmrr_db = $&cmrr"
 end

@@ -327,20 +327,23 @@ def rejection_by_frequency(texts, values, rows):
     """Worst sample of each rejection row at each frequency, from the samples' logs.
 
     texts holds the log of every sample. Each log prints psrr_<f> and cmrr_<f>
-    (f in Hz, as 1e3) beside the row's own figure, and the values that the logs
-    give must be those of the run's values.
+    (f in Hz, as 1e3), the row's own figure against the passband gain, and
+    psrr_input_<f> and cmrr_input_<f> against the gain at f. The values that the
+    logs give must be those of the run's values. Returns, for each row, the
+    worst of each at each frequency, as {khz: (row figure, input-referred)}.
     """
     if not texts:
         raise DatasheetError("no sample of the rejection bench")
     found = {row: {khz: [] for khz in REJECTION_KHZ} for row in REJECTION_ROWS}
+    referred = {row: {khz: [] for khz in REJECTION_KHZ} for row in REJECTION_ROWS}
     for text in texts:
         figures = figures_of(text)
         for row in REJECTION_ROWS:
             for khz in REJECTION_KHZ:
-                name = f"{row}_{khz:g}e3"
-                if name not in figures:
-                    raise DatasheetError(f"a rejection sample printed no {name}")
-                found[row][khz].append(figures[name])
+                for table, name in ((found, f"{row}_{khz:g}e3"), (referred, f"{row}_input_{khz:g}e3")):
+                    if name not in figures:
+                        raise DatasheetError(f"a rejection sample printed no {name}")
+                    table[row][khz].append(figures[name])
     worst_of = {}
     for row in REJECTION_ROWS:
         logged = sorted(value for numbers in found[row].values() for value in numbers)
@@ -348,7 +351,7 @@ def rejection_by_frequency(texts, values, rows):
         if len(logged) != len(run) or not all(math.isclose(a, b, rel_tol=1e-4) for a, b in zip(logged, run)):
             raise DatasheetError(f"the rejection samples' logs do not give the run's {row} values")
         pick = max if "max" in rows[row] else min
-        worst_of[row] = {khz: pick(numbers) for khz, numbers in found[row].items()}
+        worst_of[row] = {khz: (pick(found[row][khz]), pick(referred[row][khz])) for khz in REJECTION_KHZ}
     return worst_of
 
 
@@ -386,9 +389,10 @@ def read_logs(folders):
 def rejection_section(run_spec, values, rows):
     samples = sorted((run_spec / "rejection").glob("tt_sample_*"))
     worst_of = rejection_by_frequency(read_logs(samples), values, rows)
-    lines = [[f"{khz:g}", number(worst_of["psrr"][khz]), number(worst_of["cmrr"][khz])]
+    lines = [[f"{khz:g}", *(number(figure) for row in REJECTION_ROWS for figure in worst_of[row][khz])]
              for khz in REJECTION_KHZ]
-    rejection_table = list_table(["Frequency (kHz)", "PSRR (dB)", "CMRR (dB)"], lines)
+    rejection_table = list_table(["Frequency (kHz)", "PSRR (dB)", "PSRR input-referred (dB)",
+                                  "CMRR (dB)", "CMRR input-referred (dB)"], lines)
 
     folders = [run_spec / "im3_oob" / corner for corner in CORNERS]
     texts = dict(zip(CORNERS, read_logs(folders)))

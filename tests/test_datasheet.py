@@ -286,10 +286,16 @@ def test_model_table_needs_every_figure(tmp_path):
 REJECTION_ROWS = {"psrr": {"name": "psrr", "min": 50}, "cmrr": {"name": "cmrr", "min": 50}}
 
 
+# gain at each frequency against the passband, so the input-referred figure is lower by it
+GAIN_DB = {1: 0.0, 10: -0.02, 60: -3.0, 300: -28.0}
+
+
 def rejection_log(psrr, cmrr):
     lines = []
     for khz, high, low in zip(generate.REJECTION_KHZ, psrr, cmrr):
-        lines += [f"gain_{khz}e3 = -0.02 dB", f"psrr_{khz}e3 = {high} dB", f"cmrr_{khz}e3 = {low} dB",
+        gain = GAIN_DB[khz]
+        lines += [f"gain_{khz}e3 = {gain} dB", f"psrr_{khz}e3 = {high} dB", f"cmrr_{khz}e3 = {low} dB",
+                  f"psrr_input_{khz}e3 = {high + gain} dB", f"cmrr_input_{khz}e3 = {low + gain} dB",
                   f"psrr_db = {high}", f"cmrr_db = {low}"]
     return "\n".join(lines) + "\n"
 
@@ -310,8 +316,10 @@ SECOND = ([53.5, 63.4, 50.6, 35.3], [54.4, 54.1, 49.8, 49.6])
 def test_rejection_takes_the_worst_sample_at_each_frequency(samples):
     texts = [rejection_log(*sample) for sample in samples]
     worst = generate.rejection_by_frequency(texts, rejection_values(*samples), REJECTION_ROWS)
-    assert worst["psrr"] == {1: 53.5, 10: 58.3, 60: 50.6, 300: 35.3}
-    assert worst["cmrr"] == {1: 54.4, 10: 54.1, 60: 49.8, 300: 41.2}
+    expected = {"psrr": {1: 53.5, 10: 58.3, 60: 50.6, 300: 35.3}, "cmrr": {1: 54.4, 10: 54.1, 60: 49.8, 300: 41.2}}
+    for row, by_khz in expected.items():
+        for khz, figure in by_khz.items():
+            assert worst[row][khz] == pytest.approx((figure, figure + GAIN_DB[khz]))
 
 
 def test_rejection_logs_must_give_the_run_values():
@@ -326,6 +334,9 @@ def test_rejection_logs_must_give_the_run_values():
 
 def test_rejection_needs_every_frequency():
     text = rejection_log(*FIRST).replace("psrr_60e3", "psrr_61e3")
+    with pytest.raises(generate.DatasheetError):
+        generate.rejection_by_frequency([text], rejection_values(FIRST), REJECTION_ROWS)
+    text = rejection_log(*FIRST).replace("cmrr_input_300e3", "cmrr_input_30e3")
     with pytest.raises(generate.DatasheetError):
         generate.rejection_by_frequency([text], rejection_values(FIRST), REJECTION_ROWS)
     with pytest.raises(generate.DatasheetError):
