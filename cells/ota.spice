@@ -40,20 +40,15 @@ xkickpn xp rn tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2
 xkicknp xn rp tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkicknn xn rn tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* fixed loads, 0.5 uA per unit, L 20 for gm/ID 5 and 60 um2 per side
-* W 0.755 rather than 0.75 centres the output common mode on the input's: the
-* CMFB's diode-loaded sense gives only about 8 uS against a load current error,
-* and at W 0.75 the outputs sat 1.9 mV (tt) to 4.0 mV (ff_hot) low with no
-* input. The gates of R1 store that error around the release. Now -2.2 to
-* +0.9 mV over the corners, 0.005 um of W is 1.6 mV.
+* fixed loads, 0.5 uA per unit, L 20 for gm/ID 5 and 45 um2 per side
+* Three units a side: the trim below adds 0.25 uA to cx at its centre, which the
+* steered loads copy as 0.5 uA a side, so the fourth unit went.
 xfixp1 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
 xfixn1 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
 xfixp2 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
 xfixn2 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
 xfixp3 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
 xfixn3 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
-xfixp4 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
-xfixn4 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
 
 * load bias: four source units into four diodes of the fixed-load size
 * One unit into one diode took about 2 us to charge the eight load gates after
@@ -84,6 +79,28 @@ xcsn cx sn cmb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58
 xcrn cy rn cmb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcdx cx cx vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcdy cy cy vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* trim amplifier: slow CMFB around the fast one
+* Large lvt pairs compare sp/sn with rp/rn as the CMFB does, into a mirror, so
+* the trim's own offset sets the output common mode. tu integrates on ctrim and
+* steers a 0.5 uA unit between cx and cy.
+xtta tta ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xttb ttb ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtsp tu sp tta vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtrp tr rp tta vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtsn tu sn ttb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtrn tr rn ttb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtmr tr tr vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtmu tu tr vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ctrim from tu to tr, so tu rises with the mirror after pd falls and starts
+* at the trim's centre
+xctrim tu tr sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* trim steering, long lvt pair for a low gm
+xtts tts ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtsu cy tu tts vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtsr cx tr tts vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stages, 5 uA, driver W 28 L 1 at gm/ID 22 for the output pole
 xsrcp1 op ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -123,5 +140,7 @@ xoffcx cx pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.
 xoffcy cy pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoffxp xp pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoffxn xn pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xofftr tr pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xofftu tu pd tr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends ota
