@@ -40,9 +40,10 @@ xkickpn xp rn tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2
 xkicknp xn rp tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkicknn xn rn tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* fixed loads, 0.5 uA per unit, L 20 for gm/ID 5 and 45 um2 per side
-* Three units a side: the trim below adds 0.25 uA to cx at its centre, which the
-* steered loads copy as 0.5 uA a side, so the fourth unit went.
+* fixed loads, 0.5 uA per unit, L 20 for gm/ID 5
+* Three units a side, not four: the trim adds 0.25 uA to cx at its centre, and
+* the steered loads copy that as 0.5 uA a side. The trim sets the common mode, so
+* W 0.755 (from the centring without it) no longer matters to a few uA.
 xfixp1 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
 xfixn1 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
 xfixp2 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
@@ -63,7 +64,7 @@ xnbd2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2
 xnbd3 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xnbd4 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
-* loads steered by the CMFB, 0.5 uA each, small so the cx pole stays near 5 MHz
+* loads steered by the CMFB, 0.75 uA each, small so the cx pole stays near 5 MHz
 xstp1 xp cx vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstn1 xn cx vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstp2 xp cx vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -80,10 +81,14 @@ xcrn cy rn cmb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58
 xcdx cx cx vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcdy cy cy vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* trim amplifier: slow CMFB around the fast one
-* Large lvt pairs compare sp/sn with rp/rn as the CMFB does, into a mirror, so
-* the trim's own offset sets the output common mode. tu integrates on ctrim and
-* steers a 0.5 uA unit between cx and cy.
+* trim amplifier, a slow CMFB around the fast one
+* The fast CMFB's sense goes into a diode, so any current error between the tail
+* and the loads sets the output common mode (5.4 mV sigma). The trim compares the
+* same nets on large pairs into a mirror, and tu integrates the difference and
+* moves the fast loop's null, which leaves the trim's own offset (1.1 mV sigma).
+* Separate pairs per side, as in the CMFB, so a differential swing cancels.
+* W 12 L 20 (ota_dc, 20 samples at tt): W 40 L 4 gave 0.97 mV but twice the
+* error with the outputs 150 mV apart, W 8 L 20 gave 1.28 mV.
 xtta tta ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xttb ttb ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtsp tu sp tta vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -93,11 +98,13 @@ xtrn tr rn ttb vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.5
 xtmr tr tr vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtmu tu tr vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* ctrim from tu to tr, so tu rises with the mirror after pd falls and starts
-* at the trim's centre
+* 2 pF from tu to tr keeps the trim loop well under the fast one. tu rides up
+* on tr when pd falls, so the trim starts at its centre.
 xctrim tu tr sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* trim steering, long lvt pair for a low gm
+* trim steering, 0.5 uA between cx and cy, about +-60 mV of common mode
+* lvt W 4 L 4, since tr sits near 0.6 V and tts must stay under vdd (0.14 V at
+* ss_cold). W 1 L 16 left no headroom at tt.
 xtts tts ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtsu cy tu tts vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtsr cx tr tts vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -140,6 +147,7 @@ xoffcx cx pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.
 xoffcy cy pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoffxp xp pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoffxn xn pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the trim's mirror and integrator held at vss, tu shorted to tr
 xofftr tr pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xofftu tu pd tr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
