@@ -161,8 +161,109 @@ one device group at a time split the sigma as follows:
      - below 0.05
 
 Most of it is the mismatch of the W 5 L 2 pfet source units, which only a larger
-sense gm times steering ratio or larger units can reduce. The following were
-tried and are not in the cell:
+sense gm times steering ratio or larger units can reduce.
+
+The cure is a trim amplifier around the CMFB. Two more lvt pairs (W 12 L 20, one
+per side as in the CMFB) compare sp with rp and sn with rn into an nfet mirror,
+and the mirror's output node tu integrates on 2 pF. A 0.5 uA pair steered by tu
+and the mirror's diode node tr adds 0 to 0.5 uA to cx, so the fast CMFB's null
+moves until the trim pairs balance, and what is left is the trim's own offset.
+At its centre the trim adds 0.25 uA to cx, which the steered loads copy twice, so
+the first stage has three fixed loads a side in place of four. The capacitor
+hangs from tr, and a switch shorts tu to tr in power-down, so tu rides up with tr
+after pd falls and the trim starts at its centre. The trim costs 1.5 uA per OTA
+from the OTA's own ib. With the extracted bank:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Testbench, corner, samples
+     - Before
+     - With the trim
+   * - OTA1 / OTA2 common-mode error, sigma
+     - ``ota_cm``, tt, 20
+     - 5.4 mV (``ota_dc``, OTA alone)
+     - 1.11 / 1.16 mV
+   * - common-mode error, nominal
+     - ``ota_cm``, five corners
+     - -2.2 to +0.9 mV
+     - -0.08 to -0.02 mV (OTA1)
+   * - worst response error
+     - ``filter``, tt, 20
+     - 0.53 dB
+     - 0.21 dB
+   * - wake-up, worst sample
+     - ``wake``, tt, 10
+     - 6 of 10 not settled
+     - 16.8 us, all settled
+   * - wake-up, nominal
+     - ``wake``, five corners
+     - 15.8 us (ff_cold)
+     - 17.0 us (ff_cold)
+   * - active power
+     - ``power``, tt
+     - 65.0 uW
+     - 69.6 uW
+   * - phase margin, differential / common mode, worst
+     - ``stability``, five corners
+     - 59.7 / 59.6 deg
+     - 56.5 (ff_hot) / 56.2 deg (ff_cold)
+   * - unity-gain frequency, worst
+     - ``stability``, five corners
+     - 4.34 MHz (ss_hot)
+     - 4.04 MHz (ss_hot)
+
+THD moved by at most 0.42 dB (``thd`` at tt and ff_cold, also with fc at 40 kHz,
+worst -43.2 dBc at ff_cold), the tone present at the release improved from -50.6
+to -51.0 dBc at ff_cold (``tone_wake``), noise reads 81.7 uVrms at tt and 93.0 at
+ff_hot, and the output offset sigma 3.43 mV (``offset``, 50 samples). The
+``ota_dc`` block testbench (schematic, 20 samples at tt) gives 1.12 mV at rest,
+and 5.7 mV sigma with the outputs 150 mV apart, where the CMFB alone gave
+16 mV.
+
+The trim pairs' gate capacitance on the outputs is what costs the unity-gain
+frequency. W 40 L 4 pairs sit in weak inversion with far less of it (4.19 MHz
+at ss_hot, ``stability`` with the extracted bank) and gave 0.97 mV, but 11 mV
+sigma with the outputs 150 mV apart, and 54.5 deg of common-mode margin at
+ff_cold, since their larger gm speeds the trim loop.
+
+The trim loop breaks ngspice's operating point under mismatch at ff_cold. In 15
+of 20 ``filter`` samples at ff_cold at least one operating point of the fc
+search fell back to the transient operating point, which returns the trim at its
+centre and a wrong response, and in 13 the search then missed its target. The same
+happened in 5 of 10 ``wake`` samples at ff_cold (sample 6 ended its search at
+10 kHz). At the five corners and in every tt sample each operating point
+converged. The cell without the trim converged in 10 of 10 samples at ff_cold
+(probe deck of the fc search alone). On one failing sample the following did not
+help: a weaker steering pair (W 1 L 4), a short mirror (W 2 L 1), a weak nfet
+across the capacitor, and part of the mirror as a diode on tu (W 0.5 of 10,
+which still fell back in 4 of 10 samples, against 5 of 10 without it), and ``itl1``, ``gminsteps`` or ``srcsteps``. With the
+trim held open the point converged. ``rshunt=1e12`` made it converge, but a
+shunt on every node loads the floating gates of the bank, whose leak is far
+smaller, so it was not put into the configuration.
+
+The wake-up at ff_cold is 17.0 us, against 15.8 us before, so the stretch
+limit of 16 us is lost there (and at ss_cold, 16.04 us). Probe runs of ``wake``
+at ff_cold (extracted bank, run by hand) moved it little: the capacitor at 1 pF
+(16.94 us), W 40 L 4 pairs (17.2 us), four fixed loads at W 0.66 with a 0.25 uA
+steering tail (16.8 us), four loads at W 0.755 with a 0.25 uA sink on cx from nb
+(16.98 us), and the trim's null moved by about +1 mV (16.72 us) or -1 mV (not
+settled). With the trim's steering cut off and four loads the same run gave
+15.29 us, so the trim's own transient around the release costs the time, although
+the output common modes sit within 0.3 mV of their final values from 2 us
+before the release on, apart from a glitch of about 2.5 mV as R1 returns to the
+pins (probe of ``wake`` at tt and ff_cold).
+
+Attempts of the same round that were not kept:
+
+* A steering pair of lvt W 1 L 16 had no headroom: its tail sat at 1.51 V with
+  1.55 V of supply, the trim ran to its limit and the common mode stayed at
+  -6 mV (``ota_dc`` at tt).
+* The load bias was not replica-biased. With the trim the nominal error is under
+  0.1 mV at every corner, so it was left as it is.
+
+Earlier attempts, not in the cell:
 
 * A second, slow CMFB amplifier with large lvt pairs, integrating onto the gate of
   a small sink on cx. It reached 0.1 to 0.7 mV of systematic error with the
@@ -206,7 +307,6 @@ tried and are not in the cell:
   What is left is the sense pairs' offset and the cx mirror's mismatch, which
   no steering ratio reduces, so this was not taken either.
 
-This is still open.
 
 Bias and timer
 --------------
