@@ -238,10 +238,13 @@ converged. The cell without the trim converged in 10 of 10 samples at ff_cold
 (probe deck of the fc search alone). On one failing sample the following did not
 help: a weaker steering pair (W 1 L 4), a short mirror (W 2 L 1), a weak nfet
 across the capacitor, and part of the mirror as a diode on tu (W 0.5 of 10,
-which still fell back in 4 of 10 samples, against 5 of 10 without it), and ``itl1``, ``gminsteps`` or ``srcsteps``. With the
-trim held open the point converged. ``rshunt=1e12`` made it converge, but a
-shunt on every node loads the floating gates of the bank, whose leak is far
-smaller, so it was not put into the configuration.
+which still fell back in 4 of 10 samples, against 5 of 10 without it), and
+the options ``itl1``, ``gminsteps`` and ``srcsteps``. With the trim held open
+the point converged. ``rshunt=1e12`` made it converge, and so did 1 TOhm from
+each of the eight gates of the bank to vss alone, while the same on the trim's
+or the CMFB's nodes did not. So the hard nodes are the floating gates, and the
+trim loop tips them over. A shunt of that size carries more than the gates'
+leak, so neither went into the configuration or the testbenches.
 
 The wake-up at ff_cold is 17.0 us, against 15.8 us before, so the stretch
 limit of 16 us is lost there (and at ss_cold, 16.04 us). Probe runs of ``wake``
