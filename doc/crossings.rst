@@ -80,37 +80,72 @@ unity-gain frequency 4.5 MHz. The previous run at these crossings, before the
 changes for a signal present at the wake-up, gave 15.2 to 15.7 us of wake-up and
 at most 1.2% of retune error.
 
+With the trim amplifier
+-----------------------
+After the OTAs got their trim amplifier (see the design failures, "OTA
+common-mode accuracy"), the two crossings that missed were run again, now on the
+drawn and extracted bank (``crossings/crossings.toml`` names it as the sign-off
+does), with ``signoff sim crossings/crossings.toml wake --corner ff_hot_low`` and
+``signoff sim crossings/crossings.toml retune --corner ss_hot_passives_low``.
+The other crossings and benches were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Testbench
+     - Before (schematic bank)
+     - With the trim (extracted bank)
+   * - ff, 1.45 V, 85 C, passives low
+     - ``wake``
+     - not settled (43 us)
+     - 16.9 us, release at 6.3 us
+   * - ss, 1.45 V, 85 C, passives low
+     - ``retune``
+     - 2.05%
+     - 0.56%
+
+Both now hold. The wake-up at that crossing still misses the 16 us stretch, as
+it does at ff_cold (17.0 us) and ss_cold (16.04 us).
+
 Mismatch at ff_cold
 -------------------
 The ``function_mismatch`` row holds its 20 samples at tt only. At ff_cold the
 resistors have about half the overdrive of tt, so every millivolt of common-mode
 difference between the ends of two resistors costs about twice as much gain. The
-same 20 fixed-seed samples were therefore run once at ff_cold outside CI, with
-``signoff sim signoff/cleqf.toml filter --corner ff_cold --samples 20``
-(schematic, after the change of the OTA's start-up devices). The tt figures come
-from the same command at tt, whose values the sign-off run repeats.
+same 20 fixed-seed samples were therefore run outside CI at ff_cold with
+``signoff sim signoff/cleqf.toml filter --corner ff_cold --samples 20``, and at
+tt with the same command at tt.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Run
      - Response error, least to greatest (dB)
-     - Sigma (dB)
      - Samples over 1 dB
-   * - tt
+   * - tt, before the trim (schematic bank)
      - 0.044 to 0.85
-     - 0.20
      - 0 of 20
-   * - ff_cold
+   * - ff_cold, before the trim (schematic bank)
      - 0.088 to 1.23
-     - 0.30
      - 1 of 20
+   * - tt, with the trim (extracted bank)
+     - 0.030 to 0.21 (sigma 0.049)
+     - 0 of 20
+   * - ff_cold, with the trim (extracted bank)
+     - 0.034 to 0.15 in the 7 samples that gave a value
+     - none of the 7; 13 gave no value
 
-The sample over the limit is sample 9, whose gain at 240 kHz is -25.33 dB against
--24.10 and at 10 kHz -0.64 dB. At tt the probe decks put most of the spread on
-the OTAs' output common-mode error, which is still open (see the design failures,
-"Response spread under mismatch" and "OTA common-mode accuracy"). The ff_cold
-samples were not probed.
+With the trim, 13 of the 20 samples at ff_cold gave no value: an operating
+point of the fc search fell back to ngspice's transient operating point, which
+leaves the trim at its centre, and the search missed its target. Of the 7 that
+finished, samples 7 and 17 had one such fallback each, so only samples 1, 5, 6,
+10 and 15 (0.034 to 0.12 dB) are clean. The cause is described in the design
+failures, "OTA common-mode accuracy". The row is therefore still open at
+ff_cold. Before the trim, the sample over the limit was sample 9 (240 kHz at
+-25.33 dB against -24.10), and the probe decks at tt put most of the spread on
+the OTAs' output common-mode error (see the design failures, "Response spread
+under mismatch").
 
 Lasting blocker
 ---------------
