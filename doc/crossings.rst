@@ -66,7 +66,8 @@ Every figure is from that run.
      - 4.5
      - 2.05
 
-Two rows miss at the crossings, and both stand in ``signoff/pending``. At ff,
+In that run two rows missed at the crossings (both hold since the trim
+amplifier, next section). At ff,
 1.45 V and 85 C the wake-up with 100 mV of DC input does not settle into its 1%
 band, because OTA2's output common mode sits 3.5 mV under the input's there
 (probe on the operating point) and the R1 gates store it when R1 returns from the
