@@ -192,10 +192,13 @@ under "Covered by" come from the CI run named in the README.
        and from the mismatch of the OTA's four start-up devices, whose gates sit
        on the input. Those are now W 1 / L 4, the input pair is 400 um2 a side,
        and the output offset sigma fell from 4.45 to 3.38 mV (CI, extracted bank). The common-mode
-       error itself is not cured: larger current sources slowed the start-up past
-       the release, and trim loops did not converge. With 20 samples at ff_cold
-       one sample reaches 1.23 dB.
-     - own rows ``function_mismatch`` (20 samples, worst 0.53 dB),
+       error is now trimmed by a slow second CMFB amplifier in each OTA, which
+       brought it from 5.4 to 1.1 mV sigma and the worst of 20 samples at tt to
+       0.21 dB. Under mismatch at ff_cold the trim loop makes most operating
+       points of the fc search fall back to a transient one, so that run is still
+       open.
+     - own rows ``function_mismatch`` (20 samples, worst 0.21 dB),
+       ``ota_cm_accuracy`` (20 samples, 1.16 mV sigma),
        ``thd_mismatch`` (10 samples, worst -60.4 dBc);
        ff_cold with mismatch in ``doc/crossings.rst``; the common-mode accuracy
        is listed in ``signoff/pending``
