@@ -174,9 +174,9 @@ under "Covered by" come from the CI run named in the README.
        tone rows but cost the stretch and left the DC wake-up 0.89 mV off against
        a 0.97 mV band at ff_hot, worse with larger plates, so it was dropped.
      - own rows ``blocker_wake_thd`` (eight phases, worst -54.3 dBc at
-       ff_cold), ``tone_wake`` (worst -50.6 dBc at ff_cold),
+       ff_cold), ``tone_wake`` (worst -51.0 dBc at ff_cold),
        ``pins_after_release`` (at least 200 ns); locked ``wakeup`` (at most
-       15.8 us); the wake-up under mismatch is listed in ``signoff/pending``
+       17.0 us); own row ``wakeup_mismatch`` (10 samples, at most 16.8 us)
    * - R12a
      - Opening R1 only around the release, with the input otherwise connected,
        leaves the R1 gates 23 mV from the operating point, and the joined R1 ends
@@ -194,9 +194,9 @@ under "Covered by" come from the CI run named in the README.
        and the output offset sigma fell from 4.45 to 3.38 mV (CI, extracted bank). The common-mode
        error is now trimmed by a slow second CMFB amplifier in each OTA, which
        brought it from 5.4 to 1.1 mV sigma and the worst of 20 samples at tt to
-       0.21 dB. Under mismatch at ff_cold the trim loop makes most operating
-       points of the fc search fall back to a transient one, so that run is still
-       open.
+       0.21 dB. Under mismatch at ff_cold the trim loop makes an operating point
+       of the fc search fall back to a transient one in 15 of 20 samples, so that
+       run is still open.
      - own rows ``function_mismatch`` (20 samples, worst 0.21 dB),
        ``ota_cm_accuracy`` (20 samples, 1.16 mV sigma),
        ``thd_mismatch`` (10 samples, worst -60.4 dBc);
