@@ -42,8 +42,8 @@ xkicknn xn rn tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2
 
 * fixed loads, 0.5 uA per unit, L 20 for gm/ID 5
 * Three units a side, not four: the trim adds 0.25 uA to cx at its centre, and
-* the steered loads copy that as 0.5 uA a side. The trim sets the common mode, so
-* W 0.755 (from the centring without it) no longer matters to a few uA.
+* the steered loads copy that as 0.5 uA a side. W 0.755 is left from the
+* centring before the trim, which now sets the common mode.
 xfixp1 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
 xfixn1 xn nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
 xfixp2 xp nb vss vss sky130_fd_pr__nfet_01v8 w=0.755 l=20 ad=0.219 as=0.219 pd=2.09 ps=2.09
@@ -89,6 +89,8 @@ xcdy cy cy vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 * Separate pairs per side, as in the CMFB, so a differential swing cancels.
 * W 12 L 20 (ota_dc, 20 samples at tt): W 40 L 4 gave 0.97 mV but twice the
 * error with the outputs 150 mV apart, W 8 L 20 gave 1.28 mV.
+* Under mismatch at ff_cold this loop tips ngspice's operating point onto its
+* transient fallback in most samples (design failures, OTA common-mode accuracy).
 xtta tta ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xttb ttb ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtsp tu sp tta vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
