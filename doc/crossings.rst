@@ -143,7 +143,11 @@ leaves the trim at its centre, and the search missed its target. Of the 7 that
 finished, samples 7 and 17 had one such fallback each, so only samples 1, 5, 6,
 10 and 15 (0.034 to 0.12 dB) are clean. The cause is described in the design
 failures, "OTA common-mode accuracy". The row is therefore still open at
-ff_cold. Before the trim, the sample over the limit was sample 9 (240 kHz at
+ff_cold. The ``wake`` testbench with 10 samples at ff_cold
+(``signoff sim signoff/cleqf.toml wake --corner ff_cold --samples 10``, extracted
+bank) shows the same split: the 5 samples without a fallback settle in 15.3 to
+17.1 us, and of the 5 with one, three never settle, one ends its fc search at
+10 kHz and one settles in 16.8 us. Before the trim, the sample over the limit was sample 9 (240 kHz at
 -25.33 dB against -24.10), and the probe decks at tt put most of the spread on
 the OTAs' output common-mode error (see the design failures, "Response spread
 under mismatch").
