@@ -220,7 +220,8 @@ to -51.0 dBc at ff_cold (``tone_wake``), noise reads 81.7 uVrms at tt and 93.0 a
 ff_hot, and the output offset sigma 3.43 mV (``offset``, 50 samples). The
 ``ota_dc`` block testbench (schematic, 20 samples at tt) gives 1.12 mV at rest,
 and 5.7 mV sigma with the outputs 150 mV apart, where the CMFB alone gave
-16 mV.
+16 mV. Without mismatch, the error with the outputs 150 mV apart is 0.7 to
+2.0 mV at the five corners, where it reached 22 mV at ff_hot before.
 
 The trim pairs' gate capacitance on the outputs is what costs the unity-gain
 frequency. W 40 L 4 pairs sit in weak inversion with far less of it (4.19 MHz
