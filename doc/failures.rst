@@ -188,7 +188,7 @@ from the OTA's own ib. With the extracted bank:
    * - common-mode error, nominal
      - ``ota_cm``, five corners
      - -2.2 to +0.9 mV
-     - -0.08 to -0.02 mV (OTA1)
+     - -0.08 to -0.02 mV, both OTAs
    * - worst response error
      - ``filter``, tt, 20
      - 0.53 dB
@@ -238,9 +238,11 @@ happened in 5 of 10 ``wake`` samples at ff_cold (sample 6 ended its search at
 converged. The cell without the trim converged in 10 of 10 samples at ff_cold
 (probe deck of the fc search alone). On one failing sample the following did not
 help: a weaker steering pair (W 1 L 4), a short mirror (W 2 L 1), a weak nfet
-across the capacitor, and part of the mirror as a diode on tu (W 0.5 of 10,
-which still fell back in 4 of 10 samples, against 5 of 10 without it), and
-the options ``itl1``, ``gminsteps`` and ``srcsteps``. With the trim held open
+across the capacitor, and the options ``itl1``, ``gminsteps`` and
+``srcsteps``. On the probe deck with 10 samples at ff_cold, which falls back in
+5 of them as the cell is, part of the mirror as a diode on tu (W 0.5 or 2 of
+10, which lowers the trim's gain) left 4 and 2, and lvt nfet clamps between tu
+and tr left 2. With the trim held open
 the point converged. ``rshunt=1e12`` made it converge, and so did 1 TOhm from
 each of the eight gates of the bank to vss alone, while the same on the trim's
 or the CMFB's nodes did not. So the hard nodes are the floating gates, and the
