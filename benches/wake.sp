@@ -54,10 +54,10 @@ let worst = 0
 foreach gate g1p g1n g2p g2n g3p g3n g4p g4n
   let offset = v(xdut.xcore.xbank.$gate) - v(vc)
   meas tran gate_error find offset at=$&probe_time
-  let gate_mv = abs(gate_error) * 1000
+  let gate_mv = gate_error * 1000
   echo "gate_$gate = $&gate_mv mV"
-  if gate_mv > worst
-    let worst = gate_mv
+  if abs(gate_mv) > worst
+    let worst = abs(gate_mv)
   end
 end
 echo "gate_offset_mv = $&worst"

@@ -227,19 +227,64 @@ under "Covered by" come from the CI run named in the README.
      - ``bank_junction`` and ``bank_gatecap`` in ``benches/blocks/`` at the five
        corners (outside CI); own row ``blocker_gain_shift`` from the model, whose
        leak I-V and coupling are simulated on the drawn bank at each corner
+
+Fourth review
+-------------
+
+The fourth review ran the landed macro with its drawn bank, without mismatch
+unless a row says otherwise. Figures under "Failing case" are from those review
+runs; figures under "Covered by" come from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - R16
+     - ``tone_wake`` judged the tone at one phase. A 1 us pd pulse while the
+       filter carried a full-scale 10 kHz tone (fc at 40 kHz) released the gates
+       at another phase, and at ff_cold the R1 gates stored -15 and +10 mV, with
+       HD2 at -48.0 dBc against -50 dBc.
+     - high
+     - TONE_FIX
+     - TONE_COVER
+   * - R17
      - A receiver makes Vc with a DAC referenced to vdd, so Vc follows a 1 ms
        supply ramp (Vc = 0.8 vdd). With pd low through the ramp the bias starts
        mid-ramp and the gates are released at the Vc of that moment: 0.998 V at
        tt and 1.066 V at ss_cold, 195 and 81 us before the ramp ends. From 110 us
-       after the ramp the R1 gates are still 240 and 94 mV under Vc, and the
-       10 kHz gain is off by 1.05 and 0.65 dB (``ramp_ratiometric`` with
-       pdlow=1, extracted bank, run outside CI).
+       after the ramp the R1 gates were still 240 and 94 mV under Vc, and the
+       10 kHz gain was off by 1.05 and 0.65 dB (``ramp_ratiometric`` with
+       pdlow=1, run outside CI). The review run had 2.0 and 1.3 dB at 100 us.
      - medium
-     - Not changed in the circuit. Vc must be final before the bias starts, so a
-       Vc that follows the supply needs pd held high until the supply has
-       settled. With pd high until 50 us after the ramp the error is 0.045 dB at
-       tt and 0.013 dB at ss_cold.
-     - own row ``ramp_ratiometric`` (pd high until 50 us after the ramp, every
-       corner), the datasheet's wake-up rules
-
+     - A rule of use, not a circuit change: Vc must be final before the bias
+       starts, so a Vc that follows the supply needs pd held high until the
+       supply has settled. The pin table and the datasheet say so. No cheap
+       supply-settled condition exists. bias_ok trips at 1.18 to 1.33 V, and a
+       level detector can't tell a supply that has settled at 1.45 V from one
+       still rising to 1.65 V, while a detector of a rising supply needs a timer
+       as long as the ramp.
+     - own row ``ramp_ratiometric`` (pd high until 50 us after a 1 ms ramp,
+       every corner)
+   * - R18
+     - With 10 fixed-seed samples at tt, 6 wake-up samples ended outside the
+       1% band (up to 2.2 mV from the settled value against a 1 mV band), and at
+       ff, 1.45 V, 85 C the nominal macro ended outside it at 43 us. The R2 and
+       R4 gates sat 5 to 9 mV off Vc 20 us after the release.
+     - high
+     - Each OTA has a slow trim amplifier that moves its CMFB's null onto the
+       input common mode, so the gates no longer store the OTAs' common-mode
+       errors (5.4 mV sigma before, 1.1 mV now). The R2 and R4 gate offsets are
+       not a common-mode move. Signed, they are opposite in the two halves
+       (tt: +7.0 and -6.6 mV on R2, +8.7 and -4.7 mV on R4 before the trim;
+       +7.9, -8.5, +9.9 and -6.3 mV with it, ``wake`` at tt).
+       They are the differential state of OTA1's output at the release, which
+       the filter is still settling then. They cancel in the differential gain
+       to first order and decay with the leak, and the trim leaves them as they
+       were.
+     - own rows ``ota_cm_accuracy`` (20 samples at tt) and ``wakeup_mismatch``
+       (10 samples at tt); the crossing in ``doc/crossings.rst``
