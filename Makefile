@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv tables layout plot sim signoff test clean crossings blocks datasheet FORCE
+.PHONY: all venv tables layout plot sim signoff test clean crossings phases blocks datasheet FORCE
 
 all: tables layout
 
@@ -55,6 +55,21 @@ crossings: tables
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench > build/crossings/$$bench.txt 2>&1 || exit 1; \
 	  tail -n 3 build/crossings/$$bench.txt; done
+
+# the benches that wake under a signal, at every corner and all eight phases, run by hand
+# CI runs each whole at its worst corner only (signoff/cleqf.toml). Each
+# corner's figures land in build/phases/BENCH_CORNER/spec.
+PHASES := 0,45,90,135,180,225,270,315
+PHASE_BENCHES := blocker tone_wake
+PHASE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+JOBS ?= 2
+phases: tables layout
+	@mkdir -p build/phases
+	@for bench in $(PHASE_BENCHES); do for corner in $(PHASE_CORNERS); do \
+	  rm -rf build/phases/$${bench}_$$corner; \
+	  signoff sim signoff/cleqf.toml $$bench --corner $$corner --at phase=$(PHASES) -j $(JOBS) \
+	    --out build/phases/$${bench}_$$corner > build/phases/$${bench}_$$corner.txt 2>&1; \
+	  grep "^row " build/phases/$${bench}_$$corner.txt; done; done
 
 # one block testbench at the five corners, run by hand
 BENCH ?= bank_junction

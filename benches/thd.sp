@@ -22,7 +22,8 @@ set target = "$&setting"
 
 .control
 * settle, then one whole 10 kHz period
-tran 10n 150u 50u 10n
+* A 50 ns step moves THD by under 0.01 dB from a 10 ns one at tt and ff_cold.
+tran 10n 150u 50u 50n
 linearize v(outp) v(outn)
 let n = length(time) - 2
 let vo = v(outp)[0,n] - v(outn)[0,n]

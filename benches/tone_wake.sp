@@ -1,11 +1,13 @@
 cleqf distortion of a full-scale 10 kHz tone present through the wake-up, fc at 40 kHz
 .include cells/cleqf.spice
-.param vcm=0.35 vcv=1.2 swing=100m
+.param vcm=0.35 vcv=1.2 swing=100m phase=0
 .options reltol=1e-4
 
 * tone from the start, so the gates are released under it
-vinp sip 0 dc {vcm} ac 0.5 sin({vcm} {swing} 10k)
-vinn sin 0 dc {vcm} ac -0.5 sin({vcm} {-swing} 10k)
+* Its phase at t = 0 is phase degrees, and the release about 9.5 us later sees
+* the tone moved by as much.
+vinp sip 0 dc {vcm} ac 0.5 sin({vcm} {swing} 10k 0 0 {phase})
+vinn sin 0 dc {vcm} ac -0.5 sin({vcm} {-swing} 10k 0 0 {phase})
 
 * awake for DC and AC, asleep at the start of the transient
 vpd spd 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
@@ -23,7 +25,8 @@ set target = 40e3
 
 .control
 * wake under the tone, then one whole period once the output has settled
-tran 10n 150u 50u 10n
+* A 50 ns step moves HD2 by under 0.1 dB from a 10 ns one at tt and ff_cold.
+tran 10n 150u 50u 50n
 
 * gate errors stored at the release, the gates' mean over the period
 foreach gate g1p g1n g2p g3p g4p

@@ -483,3 +483,49 @@ at tt from 1.20 (schematic) to 0.74 (drawn), and the lasting-blocker gain change
 from 0.29 to 0.32 dB (``model`` at tt). Every macro testbench in CI simulates the
 extracted bank, so its figures carry the drawn junction. The bank is left as
 drawn, and the schematic's figure is the optimistic one.
+
+A tone at the release, over its phase
+-------------------------------------
+The ``tone_wake`` testbench first put the tone at one phase only, which
+happened to release the gates near a zero crossing of the output. With the
+phase as a parameter (eight phases, ``make phases``, extracted bank), its HD2
+at ff_cold runs from -51.1 dBc (180 deg) to -41.1 dBc (90 deg), and at tt from
+-58.3 to -47.1 dBc, so the row misses at six of the eight phases. At 90 deg
+the input is at its peak when the OTAs start, the filter rings from what is in
+effect a 100 mV step, and at the release v1 is still 76 mV from its mean (tt).
+R1 is fed from the output then, but R2 and R4 take v1 directly, and their p
+gates store 53 and 60 mV against 6 mV at 0 deg. The output feed keeps a
+300 kHz blocker off the R1 gates, but an in-band tone reaches R1 from the
+output almost as it does from the pin.
+
+Three cures were tried on copies of the ``tone_wake`` and ``wake`` decks of
+that run with the cell edited, run by hand with the extracted bank, the tone at
+90 deg:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ``tone_wake`` HD2 (dBc)
+     - ``wake`` at ff_cold (us)
+   * - window opened 3.0 us before the release (tt), early-trip pfet W 8 / L 0.5
+       in place of W 0.42 / L 1
+     - -50.2 at tt, -44.0 at ff_cold
+     - 18.5
+   * - release at 9.6 us in place of 7.1 us (ff_cold), timer MIM 34 um square
+     - -44.3 at ff_cold
+     - 16.1
+   * - window open from the fall of pd to just after the release
+     - -48.6 at ff_cold
+     - 21.6
+
+With the early window v1 decays towards zero (time constant Q / omega_n, about
+2.8 us at 40 kHz) while the output holds, but the held output then stands on
+R1 and R3 (R1 gate 20 mV at tt), and the DC wake-up pauses for the length of
+the window. A later release gives the ringing more time to decay, but the
+release then falls on another part of the tone, and R1 and R3 stored 26 to
+42 mV. With the window open through the whole start-up the filter starts from
+the OTAs' start-up kick instead of the input, an R1 gate stored 163 mV, and
+the wake-up grew by the settling of the filter. What the gates store is the
+signal on each resistor at the release, and no timing of the window removes it
+from R2 and R4, so the cell is left as it was and the row is listed as open.
