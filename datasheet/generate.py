@@ -38,13 +38,15 @@ class DatasheetError(RuntimeError):
 
 # characteristics table layout
 # Every row of the configuration is in one entry, as an entry's stretch limit,
-# or in MERGED as the tt copy of another row.
+# as a row joined to an entry (a sweep split by corner), or in MERGED as the tt
+# copy of another row.
 
 @dataclass
 class Entry:
     label: str
     row: str
     stretch: str = ""
+    joined: tuple = ()
 
 
 TABLE = (
@@ -58,8 +60,10 @@ TABLE = (
     Entry("THD, 400 mVppd at 10 kHz, fc = 80 kHz", "thd", stretch="thd_stretch"),
     Entry("THD, 400 mVppd at 10 kHz, fc = 40 kHz", "thd_40k"),
     Entry("THD, fc = 80 kHz, 10 mismatch samples at tt", "thd_mismatch"),
-    Entry("THD after a wake-up under a full-scale 300 kHz blocker, 8 phases", "blocker_wake_thd"),
-    Entry("HD2 of a full-scale 10 kHz tone present at the release, fc = 40 kHz", "tone_wake"),
+    Entry("THD after a wake-up under a full-scale 300 kHz blocker, 8 phases", "blocker_wake_thd",
+          joined=("blocker_wake_thd_phases",)),
+    Entry("HD2 of a full-scale 10 kHz tone present at the release, fc = 40 kHz", "tone_wake",
+          joined=("tone_wake_phases",)),
     Entry("Output noise, 100 Hz to 500 kHz, fc = 60 kHz", "noise"),
     Entry("Active power", "active_power"),
     Entry("Supply current in power-down", "pd_current"),
@@ -81,6 +85,7 @@ TABLE = (
 )
 
 MERGED = {"function_typical": "function"}
+JOINED = {entry.row: entry.joined for entry in TABLE}
 
 # figures of the model bench that are the model's alone; its others compare it
 MODEL_FIGURES = {"model.fc_vc_min_khz", "model.fc_vc_max_khz", "model_figures.blocker_gain_shift_db"}
@@ -174,6 +179,31 @@ def worst(spec, entries):
     raise DatasheetError(f"row {spec['name']} has no limit")
 
 
+def joined_entries(values, names):
+    """The values of an entry's rows together, every row present."""
+    entries = []
+    for name in names:
+        if name not in values:
+            raise DatasheetError(f"row {name} is not in the run's values")
+        entries += values[name]
+    return entries
+
+
+def reported_worst(spec, report_figures, names):
+    """The worst of the report's figures for an entry's rows."""
+    figures = []
+    for name in names:
+        figure = report_figures.get(f"spec.{name}")
+        if figure is None:
+            raise DatasheetError(f"row {name} has no figure in the report")
+        figures.append(figure)
+    if "max" in spec:
+        return max(figures)
+    if "min" in spec:
+        return min(figures)
+    raise DatasheetError(f"row {spec['name']} has no limit")
+
+
 def summary(spec, entries):
     """Least, typical and greatest value, and the worst entry.
 
@@ -234,6 +264,7 @@ def number(value, digits=3):
 def characteristics(rows, values, report_figures, spec_folder):
     """The table's lines, each row's worst checked against the run's report."""
     named = {entry.row for entry in TABLE} | {entry.stretch for entry in TABLE if entry.stretch}
+    named |= {name for entry in TABLE for name in entry.joined}
     missing = set(rows) - named - set(MERGED)
     if missing:
         raise DatasheetError(f"rows not in the datasheet: {', '.join(sorted(missing))}")
@@ -243,15 +274,17 @@ def characteristics(rows, values, report_figures, spec_folder):
         if entry.row not in rows:
             raise DatasheetError(f"row {entry.row} is not in the configuration")
         spec = rows[entry.row]
-        entries = values.get(entry.row)
-        if entries is None:
-            raise DatasheetError(f"row {entry.row} is not in the run's values")
+        names = (entry.row, *entry.joined)
+        for name in entry.joined:
+            if name not in rows:
+                raise DatasheetError(f"row {name} is not in the configuration")
+        entries = joined_entries(values, names)
         units = {unit for _, _, unit in entries}
         if units != {spec["unit"]}:
             raise DatasheetError(f"row {entry.row} has units {units} against {spec['unit']}")
         least, typical, greatest, (where, value, _) = summary(spec, entries)
-        reported = report_figures.get(f"spec.{entry.row}")
-        if reported is None or not math.isclose(reported, value, rel_tol=1e-9):
+        reported = reported_worst(spec, report_figures, names)
+        if not math.isclose(reported, value, rel_tol=1e-9):
             raise DatasheetError(f"row {entry.row}: worst {value} against {reported} in the report")
         single = len(entries) == 1
         table.append([
@@ -299,7 +332,8 @@ def rule_figures(values, rows):
         return values[name]
 
     def worst_of(name):
-        return worst_text(rows[name], entries(name))
+        joined = [item for other in JOINED.get(name, ()) for item in entries(other)]
+        return worst_text(rows[name], entries(name) + joined)
 
     return dict(
         release_span=span(entries("release_time"), "us"),

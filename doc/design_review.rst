@@ -174,7 +174,9 @@ under "Covered by" come from the CI run named in the README.
        tone rows but cost the stretch and left the DC wake-up 0.89 mV off against
        a 0.97 mV band at ff_hot, worse with larger plates, so it was dropped.
      - own rows ``blocker_wake_thd`` (eight phases, worst -54.3 dBc at
-       ff_cold), ``tone_wake`` (worst -50.6 dBc at ff_cold),
+       ff_cold), ``tone_wake`` (worst -50.6 dBc at ff_cold at the one phase of that
+       run; over eight phases it misses, down to -41.1 dBc at ff_cold, and is
+       listed in ``signoff/pending``),
        ``pins_after_release`` (at least 200 ns); locked ``wakeup`` (at most
        15.8 us); the wake-up under mismatch is listed in ``signoff/pending``
    * - R12a

@@ -96,6 +96,29 @@ def test_summary_needs_tt_and_a_limit():
         generate.worst({"name": "x"}, [("tt", 1.0, "V")])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_joined_rows_give_one_worst(order):
+    values = {
+        "tone_wake": [("ff_cold phase=90.0", -41.1, "dBc"), ("ff_cold phase=0.0", -50.6, "dBc")],
+        "tone_wake_phases": [("tt phase=90.0", -47.1, "dBc"), ("tt phase=45.0", -47.8, "dBc")],
+    }
+    names = ("tone_wake", "tone_wake_phases")[::order]
+    entries = generate.joined_entries(values, names)
+    least, typical, greatest, (where, value, _) = generate.summary(MAX_ROW, entries)
+    assert (least, typical, greatest, where) == (-50.6, -47.1, -41.1, "ff_cold phase=90.0")
+    report = {"spec.tone_wake": -41.1, "spec.tone_wake_phases": -47.1}
+    assert generate.reported_worst(MAX_ROW, report, names) == -41.1
+    assert generate.reported_worst(MIN_ROW, report, names) == -47.1
+
+
+def test_joined_rows_must_all_be_there():
+    values = {"tone_wake": [("ff_cold phase=90.0", -41.1, "dBc")]}
+    with pytest.raises(generate.DatasheetError):
+        generate.joined_entries(values, ("tone_wake", "tone_wake_phases"))
+    with pytest.raises(generate.DatasheetError):
+        generate.reported_worst(MAX_ROW, {"spec.tone_wake": -41.1}, ("tone_wake", "tone_wake_phases"))
+
+
 def test_limit_text():
     assert generate.limit_text({"name": "thd", "max": -40}, {"max": -50}) == "≤ -40 (stretch -50)"
     assert generate.limit_text({"name": "ugf", "min": 4}) == "≥ 4"

@@ -81,7 +81,11 @@ OTAs' common-mode accuracy under mismatch, and what follows from it (the respons
 under mismatch at ff_cold, the wake-up under mismatch and at one crossing), and
 the retune at one crossing. The thinnest margins in CI are the tone present at the
 release (-50.6 against -50 dBc at ff_cold) and the stretch wake-up (15.8 against
-16 us). The model's figures beside the transistors' are in the datasheet
+16 us). That run judged the tone at one phase only. Run since at eight phases of
+the tone (`make phases`, see the crossings), it misses at six of them, down to
+-41.1 dBc at ff_cold, and it is listed in `signoff/pending`. CI now runs the
+blocker and the tone at all eight phases at ff_cold and at their two worst phases
+at the other corners. The model's figures beside the transistors' are in the datasheet
 (`doc/datasheet.rst`).
 
 The tuning curve is steep: at tt fc goes from 40 to 80 kHz as Vc goes from about
@@ -94,7 +98,7 @@ table in `doc/design_review.rst`. The drawn bank is shown in `doc/qfg_bank.png`.
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.45 to 1.65 V | one supply |
-| inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. For about 1 us around the release of the gates (1.1 to 1.7 us before it until 0.2 to 0.5 us after), R1 is fed from the outputs and the pins see no load. A DC input is stored correctly, a 300 kHz blocker present at the wake-up reaches the gates at about 0.07 of its amplitude, and a full-scale 10 kHz tone present at the release leaves its HD2 at -50.6 dBc or better (ff_cold, fc = 40 kHz), since the R2 to R4 gates still store part of it. |
+| inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. For about 1 us around the release of the gates (1.1 to 1.7 us before it until 0.2 to 0.5 us after), R1 is fed from the outputs and the pins see no load. A DC input is stored correctly, a 300 kHz blocker present at the wake-up reaches the gates at about 0.07 of its amplitude, and a full-scale 10 kHz tone present at the release is stored on every gate as it stands then, which leaves its HD2 between -51.1 and -41.1 dBc at ff_cold (fc = 40 kHz), depending on its phase. |
 | outp, outn | output | common mode equal to the input's | drives 2 pF per side, no resistive load |
 | vc | input | 0.8 V to vdd | tuning voltage, from a DAC of up to 10 kOhm, valid before pd falls, draws leakage only |
 | pd | input | CMOS, active high | power-down, held high while vdd ramps, wake-up runs on its falling edge |
