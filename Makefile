@@ -57,8 +57,8 @@ crossings: tables
 	  tail -n 3 build/crossings/$$bench.txt; done
 
 # the benches that wake under a signal, at every corner and all eight phases, run by hand
-# CI runs each whole at its worst corner only (signoff/cleqf.toml). Each
-# corner's figures land in build/phases/BENCH_CORNER/spec.
+# CI runs all eight phases at the worst corner only. Each corner's figures land
+# in build/phases/BENCH_CORNER/spec.
 PHASES := 0,45,90,135,180,225,270,315
 PHASE_BENCHES := blocker tone_wake
 PHASE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot

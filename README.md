@@ -161,6 +161,11 @@ make test    # builds the Python environment and runs the tests
 does the whole of CI (build, sign-off, pending list, tests). A single testbench at one
 corner runs with `signoff sim signoff/cleqf.toml BENCH --corner tt`.
 
+`make phases` runs the `blocker` and `tone_wake` testbenches at all eight phases of
+their signal at every corner, two runs at a time (about 45 CPU minutes), into
+`build/phases/`. CI runs the eight phases at ff_cold only, so this is the check
+after any change to the wake-up control, the input switches or the bank's plates.
+
 `make datasheet RUN=FOLDER NAME="COMMIT (DATE)"` runs the datasheet's curve decks on
 the current netlists and writes `doc/datasheet.rst` and its plots from the build
 folder of a finished CI run (`build/signoff` after `make signoff`).
