@@ -30,6 +30,8 @@ set target = 60e3
 * wake, settle, then ten whole 240 kHz periods and one 10 kHz period
 * A 50 ns step keeps 80 steps in a 240 kHz period and the error within 0.001 dB
 * of a 20 ns one (tt, ff_hot). At 100 ns the 240 kHz gain moved by 0.017 dB.
+* The worst mismatch sample at tt (sample 9) scatters with any step from 10 to
+* 50 ns, between 0.47 and 0.55 dB (0.534 at 20 ns, 0.547 at 50 ns).
 tran 20n 160u 60u 50n
 linearize v(outp) v(outn) v(inp) v(inn)
 let n = length(time) - 2
