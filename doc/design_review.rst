@@ -174,7 +174,8 @@ under "Covered by" come from the CI run named in the README.
        tone rows but cost the stretch and left the DC wake-up 0.89 mV off against
        a 0.97 mV band at ff_hot, worse with larger plates, so it was dropped.
      - own rows ``blocker_wake_thd`` (eight phases, worst -54.3 dBc at
-       ff_cold), ``tone_wake`` (worst -51.0 dBc at ff_cold),
+       ff_cold), ``tone_wake`` (over eight phases it misses, down to -41.1 dBc at
+       ff_cold, and is listed in ``signoff/pending``),
        ``pins_after_release`` (at least 200 ns); locked ``wakeup`` (at most
        17.0 us); own row ``wakeup_mismatch`` (10 samples, at most 16.8 us)
    * - R12a

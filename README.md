@@ -82,7 +82,11 @@ under mismatch at ff_cold, the wake-up under mismatch and at one crossing), and
 the retune at one crossing, and the supply and common-mode rejection at 60 and
 300 kHz under mismatch (`psrr` and `cmrr`, added after that run). The thinnest margins in CI are the tone present at the
 release (-50.6 against -50 dBc at ff_cold) and the stretch wake-up (15.8 against
-16 us). The model's figures beside the transistors' are in the datasheet
+16 us). That run judged the tone at one phase only. Run since at eight phases of
+the tone (`make phases`, see the crossings), it misses at six of them, down to
+-41.1 dBc at ff_cold, and it is listed in `signoff/pending`. CI now runs the
+blocker and the tone at all eight phases at ff_cold and at their two worst phases
+at the other corners. The model's figures beside the transistors' are in the datasheet
 (`doc/datasheet.rst`).
 
 The tuning curve is steep: at tt fc goes from 40 to 80 kHz as Vc goes from about
@@ -95,7 +99,7 @@ table in `doc/design_review.rst`. The drawn bank is shown in `doc/qfg_bank.png`.
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.45 to 1.65 V | one supply |
-| inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. For about 1 us around the release of the gates (1.1 to 1.7 us before it until 0.2 to 0.5 us after), R1 is fed from the outputs and the pins see no load. A DC input is stored correctly, a 300 kHz blocker present at the wake-up reaches the gates at about 0.07 of its amplitude, and a full-scale 10 kHz tone present at the release leaves its HD2 at -50.6 dBc or better (ff_cold, fc = 40 kHz), since the R2 to R4 gates still store part of it. |
+| inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. For about 1 us around the release of the gates (1.1 to 1.7 us before it until 0.2 to 0.5 us after), R1 is fed from the outputs and the pins see no load. A DC input is stored correctly, a 300 kHz blocker present at the wake-up reaches the gates at about 0.07 of its amplitude, and a full-scale 10 kHz tone present at the release is stored on every gate as it stands then, which leaves its HD2 between -51.1 and -41.1 dBc at ff_cold (fc = 40 kHz), depending on its phase. |
 | outp, outn | output | common mode equal to the input's | drives 2 pF per side, no resistive load |
 | vc | input | 0.8 V to vdd | tuning voltage, from a DAC of up to 10 kOhm, final before pd falls, draws leakage only. A Vc that follows the supply (a DAC referenced to vdd) needs pd held high until vdd has settled, because the gates take the Vc of the moment when they are released. |
 | pd | input | CMOS, active high | power-down, held high while vdd ramps, wake-up runs on its falling edge. A ramp with pd low also ends in a working filter, but only with a Vc that is final before the bias starts. |
@@ -157,6 +161,11 @@ make test    # builds the Python environment and runs the tests
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run`
 does the whole of CI (build, sign-off, pending list, tests). A single testbench at one
 corner runs with `signoff sim signoff/cleqf.toml BENCH --corner tt`.
+
+`make phases` runs the `blocker` and `tone_wake` testbenches at all eight phases of
+their signal at every corner, two runs at a time (about 45 CPU minutes), into
+`build/phases/`. CI runs the eight phases at ff_cold only, so this is the check
+after any change to the wake-up control, the input switches or the bank's plates.
 
 `make datasheet RUN=FOLDER NAME="COMMIT (DATE)"` runs the datasheet's curve decks on
 the current netlists and writes `doc/datasheet.rst` and its plots from the build
