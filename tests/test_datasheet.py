@@ -400,5 +400,6 @@ def test_intermodulation_needs_every_corner_and_figure():
 def test_every_row_of_the_configuration_is_in_the_table():
     rows, corners = generate.read_config(generate.ROOT / "signoff" / "cleqf.toml")
     named = {entry.row for entry in generate.TABLE} | {entry.stretch for entry in generate.TABLE if entry.stretch}
+    named |= {row for entry in generate.TABLE for row in entry.joined}
     assert set(rows) == named | set(generate.MERGED)
     assert [corner["name"] for corner in corners] == list(generate.CORNERS)
