@@ -2,6 +2,8 @@
 * Each deck supplies the input sources (sip, sin), the power-down source (spd)
 * and the parameters vcm and vcv.
 
+.include benches/solver.inc
+
 vsup vdd 0 {vdd}
 
 * inputs through 1 kOhm per side

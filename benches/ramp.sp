@@ -1,5 +1,6 @@
 cleqf supply ramp with pd low: 10 kHz gain 50 us after the ramp
 .include cells/cleqf.spice
+.include benches/solver.inc
 .param vcm=0.35 vcv=1.2 ramp=100u tone=20m
 .csparam ramp={ramp}
 

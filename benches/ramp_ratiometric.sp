@@ -1,5 +1,6 @@
 cleqf supply ramp with Vc at 0.8 vdd: 10 kHz gain after the wake-up
 .include cells/cleqf.spice
+.include benches/solver.inc
 .param vcm=0.35 ramp=1m tone=20m pdlow=0
 .csparam ramp={ramp}
 
