@@ -89,8 +89,9 @@ xcdy cy cy vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 * Separate pairs per side, as in the CMFB, so a differential swing cancels.
 * W 12 L 20 (ota_dc, 20 samples at tt): W 40 L 4 gave 0.97 mV but twice the
 * error with the outputs 150 mV apart, W 8 L 20 gave 1.28 mV.
-* Under mismatch at ff_cold this loop tips ngspice's operating point onto its
-* transient fallback in most samples (design failures, OTA common-mode accuracy).
+* Under mismatch at ff_cold this loop tipped ngspice's operating point onto its
+* transient fallback at the default gmin, so the testbenches set gmin to 1e-14
+* (design failures, operating point under mismatch at ff_cold).
 xtta tta ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xttb ttb ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtsp tu sp tta vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
