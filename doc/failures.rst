@@ -247,7 +247,8 @@ the point converged. ``rshunt=1e12`` made it converge, and so did 1 TOhm from
 each of the eight gates of the bank to vss alone, while the same on the trim's
 or the CMFB's nodes did not. So the hard nodes are the floating gates, and the
 trim loop tips them over. A shunt of that size carries more than the gates'
-leak, so neither went into the configuration or the testbenches.
+leak, so neither went into the configuration or the testbenches. The next
+entry gives the cause and the cure.
 
 The wake-up at ff_cold is 17.0 us, against 15.8 us before, so the stretch
 limit of 16 us is lost there (and at ss_cold, 16.04 us). Probe runs of ``wake``
@@ -313,6 +314,92 @@ Earlier attempts, not in the cell:
   What is left is the sense pairs' offset and the cx mirror's mismatch, which
   no steering ratio reduces, so this was not taken either.
 
+
+Operating point under mismatch at ff_cold
+-----------------------------------------
+The fallback of the previous entry comes from ngspice's gmin, not from the trim
+alone. ngspice puts gmin (1e-12 S by default) across every junction, and the
+floating gates have nothing else at DC, since their real leak at ff_cold is far
+under a picoamp. In the operating points that did converge at the default, the
+eight gates sat up to 0.1 mV off Vc (probe deck of the fc search, sample 4 of
+``wake`` at ff_cold, Vc = 1.143 V), which is the Newton tolerance and not the
+circuit, because every junction on a gate returns to vc. With gmin at 1e-14 the
+gates sit at Vc to the printed digit. We think the trim's DC gain from the
+resistors to tu turns that scatter into a residual that Newton can't settle, so
+gmin stepping, source stepping and the transient fallback follow each other, and
+the fallback returned the OTAs with tu, tr and cx near vss. The mechanism was not
+traced further. Probe decks of the fc search alone on the five ``wake`` samples
+at ff_cold that fell back (3, 5, 6, 7 and 8, extracted bank, run by hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Fallbacks in the 5 searches
+     - Searches that missed fc
+   * - as the cell is
+     - 13
+     - 1
+   * - ``.nodeset`` of the eight gates at 1.2 V
+     - 9
+     - 1
+   * - ``.nodeset`` of tu and tr in both OTAs
+     - 12
+     - 1
+   * - gmin 1e-10
+     - 33
+     - 4
+   * - gmin 1e-14
+     - 0
+     - 0
+
+With gmin at 1e-14 not even dynamic gmin stepping failed. So every macro
+testbench now includes a shared solver include that sets gmin to 1e-14, and the
+trim is unchanged. The option changes the numerics only, but the figures moved
+slightly: on samples 4, 9 and 10, which never fell back, the tuned Vc rose by
+0.32 to 0.41 mV (the gate scatter above), and ``wake`` at ff_cold gave 16.89 us
+against 17.01 us nominal and 16.92 and 15.98 us against 16.98 and 15.98 us in
+samples 1 and 2. ``ota_cm`` (1.11 / 1.16 mV, 20 samples at tt) and the
+unity-gain frequency at ss_hot (4.04 MHz, ``stability``) did not move.
+
+``filter`` with 20 samples at ff_cold now converges in every operating point
+and gives 0.038 to 0.245 dB of response error (sigma 0.055 dB), 0.056 dB
+nominal. ``wake`` with 10 samples at ff_cold also converges everywhere, but
+samples 5, 6, 7 and 8 end 0.03 to 0.70 mV outside their 1% band at 45 us
+(reported as 43 us). The other six settle in 15.30 to 16.92 us. Those four are
+samples that fell back before, so their earlier figures did not describe the
+circuit. The gates there sit 0.1 to 17 mV off Vc 20 us after the release, as
+in the samples that settle, and the stored error at ff_cold, where the
+resistors have half the overdrive of tt, is what is left open (see the
+crossings).
+
+Wake-up stretch with the trim
+-----------------------------
+Probes of ``wake`` at ff_cold without mismatch (extracted bank, gmin 1e-14, run
+by hand) show tu less tr within 0.3 mV of its final value from 4 us after pd
+falls, and it moves 0.1 to 0.25 mV after the release while the filter output
+settles. The output ends 0.88% off its settled value at 40 us in every probe
+below, and the wake-up is the time the filter's own ringing needs to get inside
+the 1% band with that offset. None of the following won the stretch back:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Wake-up at ff_cold (us)
+   * - cell as it is
+     - 16.89
+   * - trim capacitor 0.5 pF, a loop four times faster
+     - 16.85
+   * - CMFB pairs W 3 L 3, a wider linear range with the outputs apart
+     - 16.96
+   * - trim pairs W 8 L 20
+     - 16.82
+
+So the cost is in the offset the gates store at the release, which the speed of
+the trim loop does not reach. The 16 us stretch stays missed at ff_cold
+(16.89 us) and in 3 of 10 samples at tt (15.32 to 16.84 us, ``wake`` with 10
+samples).
 
 Bias and timer
 --------------
