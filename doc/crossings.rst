@@ -136,19 +136,24 @@ tt with the same command at tt.
    * - ff_cold, with the trim (extracted bank)
      - 0.034 to 0.15 in the 7 samples that gave a value
      - none of the 7; 13 gave no value
+   * - ff_cold, with the trim and gmin 1e-14 (extracted bank)
+     - 0.038 to 0.245 (sigma 0.055)
+     - 0 of 20
 
-With the trim, 13 of the 20 samples at ff_cold gave no value: an operating
-point of the fc search fell back to ngspice's transient operating point, which
-leaves the trim at its centre, and the search missed its target. Of the 7 that
-finished, samples 7 and 17 had one such fallback each, so only samples 1, 5, 6,
-10 and 15 (0.034 to 0.12 dB) are clean. The cause is described in the design
-failures, "OTA common-mode accuracy". The row is therefore still open at
-ff_cold. The ``wake`` testbench with 10 samples at ff_cold
+With the trim at the default gmin, 13 of the 20 samples at ff_cold gave no
+value: an operating point of the fc search fell back to ngspice's transient
+operating point and the search missed its target. Every macro testbench now sets
+gmin to 1e-14 (see the design failures, "Operating point under mismatch at
+ff_cold"), and every operating point of the 20 samples converges. Every
+sample then stays under the 1 dB of the row at ff_cold too. The ``wake`` testbench with 10 samples at ff_cold
 (``signoff sim signoff/cleqf.toml wake --corner ff_cold --samples 10``, extracted
-bank) shows the same split: the 5 samples without a fallback settle in 15.3 to
-17.1 us, and of the 5 with one, three never settle, one ends its fc search at
-10 kHz and one settles in 16.8 us. Before the trim, the sample over the limit was sample 9 (240 kHz at
--25.33 dB against -24.10), and the probe decks at tt put most of the spread on
+bank) now converges everywhere as well. Six samples settle in 15.30 to 16.92 us,
+while samples 5, 6, 7 and 8 end 0.03 to 0.70 mV outside their 1% band at 45 us.
+Those four had fallen back before, so the stored error under mismatch at
+ff_cold is still open for the wake-up.
+
+Before the trim, the sample over the limit was sample 9 (240 kHz at -25.33 dB
+against -24.10), and the probe decks at tt put most of the spread on
 the OTAs' output common-mode error (see the design failures, "Response spread
 under mismatch").
 
