@@ -107,7 +107,10 @@ The other crossings and benches were not run again.
      - 0.56%
 
 Both now hold. The wake-up at that crossing still misses the 16 us stretch, as
-it does at ff_cold (17.0 us) and ss_cold (16.04 us).
+it does at ff_cold (17.0 us) and ss_cold (16.04 us). With gmin at 1e-14 in
+every testbench (see the next section), the crossing gives 16.89 us with the
+release at 6.28 us and the gates 10.3 to 14.2 mV off Vc 20 us after it, and
+the locked corners give 16.89 us at ff_cold and 16.05 us at ss_cold.
 
 Mismatch at ff_cold
 -------------------
