@@ -401,6 +401,53 @@ the trim loop does not reach. The 16 us stretch stays missed at ff_cold
 (16.89 us) and in 3 of 10 samples at tt (15.32 to 16.84 us, ``wake`` with 10
 samples).
 
+Unity-gain frequency with the trim
+----------------------------------
+The trim pairs load the outputs with their gate capacitance, which took the
+unity-gain frequency at ss_hot from 4.34 to 4.04 MHz against the 4 MHz row. Trim
+pairs of W 8 L 20 in place of W 12 L 20 win part of it back. With the extracted
+bank and gmin 1e-14:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Testbench, corner
+     - W 12 L 20 (cell)
+     - W 8 L 20
+   * - unity-gain frequency
+     - ``stability``, ss_hot / ff_cold / ff_hot
+     - 4.04 / 5.28 / 4.23 MHz
+     - 4.12 / 5.37 / 4.30 MHz
+   * - phase margin, differential / common mode
+     - ``stability``, ss_hot
+     - 68.4 / 64.1 deg
+     - 69.3 / 65.3 deg
+   * - phase margin, differential / common mode
+     - ``stability``, ff_cold
+     - 62.5 / 56.1 deg
+     - 63.3 / 57.2 deg
+   * - phase margin, differential / common mode
+     - ``stability``, ff_hot
+     - 56.5 / 60.1 deg
+     - 57.4 / 61.7 deg
+   * - OTA1 / OTA2 common-mode error, sigma
+     - ``ota_cm``, tt, 20 samples
+     - 1.11 / 1.16 mV
+     - 1.28 / 1.33 mV
+   * - active power
+     - ``power``, tt
+     - 69.6 uW
+     - 69.6 uW
+   * - wake-up
+     - ``wake``, ff_cold (probe, run by hand)
+     - 16.89 us
+     - 16.82 us
+
+The narrower pairs leave 0.17 mV of the 1.5 mV common-mode budget and were
+not run through the wake-up, filter, THD, offset, noise and blocker testbenches
+at every corner, so the cell keeps W 12 L 20 for now.
+
 Bias and timer
 --------------
 The first bias_ok tripped at 0.86 to 1.10 V of supply during a ramp, because a
