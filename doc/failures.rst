@@ -359,8 +359,22 @@ trim is unchanged. The option changes the numerics only, but the figures moved
 slightly: on samples 4, 9 and 10, which never fell back, the tuned Vc rose by
 0.32 to 0.41 mV (the gate scatter above), and ``wake`` at ff_cold gave 16.89 us
 against 17.01 us nominal and 16.92 and 15.98 us against 16.98 and 15.98 us in
-samples 1 and 2. ``ota_cm`` (1.11 / 1.16 mV, 20 samples at tt) and the
-unity-gain frequency at ss_hot (4.04 MHz, ``stability``) did not move.
+samples 1 and 2. The decks of the sign-off runs at ff_cold, run again by hand
+with gmin at 1e-12, give a response error of 0.049 against 0.056 dB (``filter``)
+and THD of -54.94 against -54.99 dBc (``thd``), and the same phase margins and
+unity-gain frequency to four digits at ss_hot (``stability``). ``ota_cm``
+(1.11 / 1.16 mV, 20 samples at tt) did not move either. The transient figures
+move because the release time and what the gates store shift by a few
+nanoseconds and tenths of a millivolt.
+
+With the option, the rows that a change of the solver can move were run with
+the extracted bank. Phase margins are at least 56.1 deg (common mode at
+ff_cold) and the unity-gain frequency at least 4.04 MHz (ss_hot), active
+power is 69.6 uW and the power-down current 15.6 nA at tt, noise 81.7 uVrms at
+tt, THD -55.0 dBc and -43.1 dBc with fc at 40 kHz at ff_cold, the tone present
+at the release -51.0 dBc and the retune error 0.71% at ff_cold. The wake-up is
+15.94, 16.05, 15.67, 16.89 and 15.85 us at tt, ss_cold, ss_hot, ff_cold and
+ff_hot, with 10 samples at tt in 15.32 to 16.84 us.
 
 ``filter`` with 20 samples at ff_cold now converges in every operating point
 and gives 0.038 to 0.245 dB of response error (sigma 0.055 dB), 0.056 dB
