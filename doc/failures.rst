@@ -363,9 +363,9 @@ samples 1 and 2. The decks of the sign-off runs at ff_cold, run again by hand
 with gmin at 1e-12, give a response error of 0.049 against 0.056 dB (``filter``)
 and THD of -54.94 against -54.99 dBc (``thd``), and the same phase margins and
 unity-gain frequency to four digits at ss_hot (``stability``). ``ota_cm``
-(1.11 / 1.16 mV, 20 samples at tt) did not move either. The transient figures
-move because the release time and what the gates store shift by a few
-nanoseconds and tenths of a millivolt.
+(1.11 / 1.16 mV, 20 samples at tt) did not move either. In the transient the
+release moves by about 1 ns, the return of R1 to the pins by 5.5 ns and the
+largest gate error from 13.9 to 14.5 mV (``wake`` at ff_cold).
 
 With the option, the rows that a change of the solver can move were run with
 the extracted bank. Phase margins are at least 56.1 deg (common mode at
