@@ -376,7 +376,8 @@ at the release -51.0 dBc and the retune error 0.71% at ff_cold. The wake-up is
 15.94, 16.05, 15.67, 16.89 and 15.85 us at tt, ss_cold, ss_hot, ff_cold and
 ff_hot, with 10 samples at tt in 15.32 to 16.84 us. ``filter`` with 20 samples
 at tt gives 0.022 to 0.229 dB of response error, against 0.030 to 0.21 dB at the
-default gmin.
+default gmin. The ``ramp`` testbench, which includes the option on its own,
+gives 0.023 dB at tt.
 
 ``filter`` with 20 samples at ff_cold now converges in every operating point
 and gives 0.038 to 0.245 dB of response error (sigma 0.055 dB), 0.056 dB
