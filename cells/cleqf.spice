@@ -13,11 +13,11 @@ xota2 sd sc o2p o2n y2p y2n inp inn ib2 pdi pd_b vdd vss ota
 * resistors R1 to R4 of both halves, R3 crossed
 xbank r1p r1n y2p y2n y1p y1n sa sb sc sd vc rst_b vdd vss qfg_bank
 
-* R1 input ends and integrator shorts
+* R1 input ends
 * For about a microsecond around the release each R1 is fed from the output of
-* its own polarity and C1 and C2 are shorted, so every resistor end sits at the
-* input common mode and the gates store neither a tone nor a blocker.
-xinsel inp inn y2p y2n r1p r1n sa sb y1p y1n sc sd tap_in tap_fb vss insel
+* its own polarity, so the gates store the filter's DC state but not a blocker
+* on the pins.
+xinsel inp inn y2p y2n r1p r1n tap_in tap_fb vss insel
 
 * integrating capacitors, 8 pF each as four 2 pF units
 * Top plates on the virtual grounds, so the bottom plate's substrate capacitance

@@ -251,8 +251,18 @@ runs; figures under "Covered by" come from the CI run named in the README.
        at another phase, and at ff_cold the R1 gates stored -15 and +10 mV, with
        HD2 at -48.0 dBc against -50 dBc.
      - high
-     - TONE_FIX
-     - TONE_COVER
+     - Not found yet. The design failures (section "A tone at the release, over
+       its phase") hold four cures: an earlier window, a later release, a
+       window through the whole start-up, and C1 and C2 shorted through the
+       window. The last put every resistor end at the input common mode at the
+       release and met the tone at every phase run (worst -76.0 dBc at
+       ff_cold), but a DC input present at the release then stood on the R1
+       and R3 gates as a gain error that lasts until the leak removes it
+       (1.05% in one of ten ``wake`` samples at tt), and the operating points
+       of the fc search at ss_cold no longer converged, so it was not kept.
+     - own rows ``tone_wake`` (eight phases at ff_cold) and
+       ``tone_wake_phases`` (90 and 135 deg at the other corners), listed in
+       ``signoff/pending``
    * - R17
      - A receiver makes Vc with a DAC referenced to vdd, so Vc follows a 1 ms
        supply ramp (Vc = 0.8 vdd). With pd low through the ramp the bias starts

@@ -696,3 +696,66 @@ the OTAs' start-up kick instead of the input, an R1 gate stored 163 mV, and
 the wake-up grew by the settling of the filter. What the gates store is the
 signal on each resistor at the release, and no timing of the window removes it
 from R2 and R4, so the cell is left as it was and the row is listed as open.
+
+A fourth cure put every resistor end at the input common mode at the release.
+Through the window, lvt nfet switches (W 2 / L 0.15, about 1 kOhm against the
+8 pF) shorted C1 and C2 in both halves, driven by ``tap_fb`` beside the output
+feed in the input switch block. Each OTA is then a follower whose CMFB holds its
+outputs at the input common mode, so R1 to R4 see no signal when the gates are
+released, and the filter starts from rest when the window closes. In a
+transient at ff_cold (``wake`` deck, run by hand) the followers settled within
+0.4 us of the window opening with one overshoot of 1.2 mV and no ringing, and
+at the release v1 and the output were under 0.01 mV apart. The tone row was
+met at every phase and corner that gave a value, with the extracted bank:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench, corner, phases
+     - Figure
+   * - ``tone_wake``, ff_cold, eight phases
+     - HD2 -85.2 to -76.0 dBc (worst 270 deg; 90 deg -81.5 dBc)
+   * - ``tone_wake``, tt, 45, 90, 135 and 270 deg
+     - HD2 -87.1 to -77.9 dBc (worst 45 deg; 90 deg -83.0 dBc)
+   * - ``tone_wake``, ff_hot and ss_hot, the same four phases
+     - worst -76.3 and -78.0 dBc (45 deg)
+   * - ``tone_wake``, ss_cold, the same four phases
+     - no value (see below)
+   * - ``blocker``, eight phases, ff_cold and tt
+     - THD worst -54.8 and -65.4 dBc
+   * - ``wake``, five corners
+     - wake-up 20.7 (ff_cold) to 22.1 us (ss_cold), release 7.04 us (ff_hot)
+       or later, pins back 200 ns (ff_cold) or later
+   * - ``wake``, 10 samples at tt
+     - nine samples 20.6 to 22.4 us, sample 10 never within the 1% band
+   * - ``retune``, tt and ff_hot
+     - 0.26 and 0.63%
+   * - ``stability``, tt
+     - phase margin 66.2 (differential) and 60.4 deg (common mode), 4.67 MHz
+   * - ``filter``, tt and ff_hot
+     - 0.046 and 0.160 dB (20 samples at tt, worst 0.248 dB)
+   * - ``thd``, ff_cold, fc 40 kHz
+     - -43.2 dBc
+   * - ``ramp`` and ``ramp_ratiometric``, tt
+     - 0.026 and 0.041 dB
+   * - ``power``, ff_hot
+     - power-down 20.3 nA, input pins 0.26 nA
+
+The off switches across C1 and C2 leak at ff_hot: the same ``filter`` deck at
+ff_hot with the four shorts deleted from its netlist gave 0.074 dB.
+
+Two rows broke, so the cells were returned to the output feed alone. With the
+integrators shorted the gates store zero instead of the DC state, and a DC input
+present at the release then stands on R1 and R3 once the window closes. Their
+gates follow it through the coupling (about 26 mV, opposite in the two halves,
+20 us after the release) until the leak brings them back over seconds. R1 and R3
+of a half change in opposite directions, so the DC gain of each half moves by
+several percent and the differential gain only by what the two halves leave
+uncancelled. That is 0.02 to 0.06% at the five corners, but 1.05% in sample 10, whose deck
+rerun by hand to 90 us held 97.74 mV from 45 to 90 us against 98.78 mV
+settled, so the row
+``wakeup_mismatch`` fails. At ss_cold the operating points of the fc search at
+the lower Vc steps no longer converged (gmin and source stepping failed, 6 kHz
+found), so ``tone_wake`` gave no value at any phase. The same deck with the four
+shorts deleted from its netlist converged to 40.0 kHz. Every figure here
+is from ``signoff sim`` on commit eff21e4, which carried the shorts.
