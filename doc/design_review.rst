@@ -255,8 +255,8 @@ runs; figures under "Covered by" come from the CI run named in the README.
        its phase") hold four cures: an earlier window, a later release, a
        window through the whole start-up, and C1 and C2 shorted through the
        window. The last put every resistor end at the input common mode at the
-       release and met the tone at every phase run (worst -76.0 dBc at
-       ff_cold), but a DC input present at the release then stood on the R1
+       release and met the tone wherever it gave a value (worst -76.0 dBc
+       at ff_cold), but a DC input present at the release then stood on the R1
        and R3 gates as a gain error that lasts until the leak removes it
        (1.05% in one of ten ``wake`` samples at tt), and the operating points
        of the fc search at ss_cold no longer converged, so it was not kept.
