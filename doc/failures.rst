@@ -604,8 +604,10 @@ the 1% band in 6 of 10 samples with the output feed, and in 5 of 10 with the
 hold at the midpoint described below. In both the gates store the OTAs'
 common-mode and offset errors at the release, which the operating point with
 every gate at Vc does not contain. The locked ``wakeup`` row is judged at the
-corners without mismatch, and this case is listed as open with the OTA
-common-mode accuracy.
+corners without mismatch, and this case was listed as open with the OTA
+common-mode accuracy. The trim amplifier of the OTAs (section "OTA common-mode
+accuracy") now settles all 10 samples at tt, in 15.3 to 16.8 us (own row
+``wakeup_mismatch``).
 
 Wake-up at the crossing ff, 1.45 V, 85 C
 ----------------------------------------
@@ -617,8 +619,9 @@ corners, and ``wake`` still held at the five locked corners (15.4 to 15.7 us),
 but at the crossing the output still ended 17 uV beyond the 0.98 mV band at
 45 us. The worst gate sat 7 to 14 mV from Vc 20 us after the release at every
 corner, so the stored error is more than OTA2's common mode, and the error then
-decays with the leak's time constant, far longer than the run. The loads stay
-at W 0.755 and the case is listed.
+decays with the leak's time constant, far longer than the run. The loads stayed
+at W 0.755 and the case was listed. With the OTAs' trim amplifier the wake-up at
+this crossing settles in 16.9 us (``doc/crossings.rst``).
 
 Hold at the midpoint
 --------------------
