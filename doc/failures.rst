@@ -390,6 +390,15 @@ in the samples that settle, and the stored error at ff_cold, where the
 resistors have half the overdrive of tt, is what is left open (see the
 crossings).
 
+The crossings then showed what gmin alone left. At fs, 1.45 V, -20 C the
+``retune`` testbench stopped with its Vc search 0.94% off 40 kHz
+(``make crossings``), because fc scattered by about 1% from one Vc step to the
+next: the default abstol of 1e-12 A is met at a gate node long before its
+voltage, once gmin is 1e-14 S. The solver include now also sets abstol to
+1e-15. The same search then falls monotonically onto 40.00 kHz (retune error
+0.39%), and ``filter`` with 20 samples at ff_cold still converges in every
+sample.
+
 Wake-up stretch with the trim
 -----------------------------
 Probes of ``wake`` at ff_cold without mismatch (extracted bank, gmin 1e-14, run
@@ -621,7 +630,7 @@ but at the crossing the output still ended 17 uV beyond the 0.98 mV band at
 corner, so the stored error is more than OTA2's common mode, and the error then
 decays with the leak's time constant, far longer than the run. The loads stayed
 at W 0.755 and the case was listed. With the OTAs' trim amplifier the wake-up at
-this crossing settles in 16.9 us (``doc/crossings.rst``).
+this crossing settles in 16.9 us (crossings, section "With the trim amplifier").
 
 Hold at the midpoint
 --------------------
