@@ -261,7 +261,7 @@ runs; figures under "Covered by" come from the CI run named in the README.
        (1.05% in one of ten ``wake`` samples at tt), and the operating points
        of the fc search at ss_cold no longer converged, so it was not kept.
      - own rows ``tone_wake`` (eight phases at ff_cold) and
-       ``tone_wake_phases`` (90 and 135 deg at the other corners), listed in
+       ``tone_wake_phases`` (45 and 90 deg at the other corners), listed in
        ``signoff/pending``
    * - R17
      - A receiver makes Vc with a DAC referenced to vdd, so Vc follows a 1 ms
