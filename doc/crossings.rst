@@ -1,6 +1,81 @@
 Crossings
 =========
 
+Run on the drawn bank with the trimmed OTAs
+-------------------------------------------
+The whole ``make crossings`` was run again on commit 0ce3ce7 (2026-12-25), with the
+OTAs' trim amplifier, the drawn and extracted bank (``crossings/crossings.toml``
+names its layout as the sign-off does) and the testbenches' solver include (gmin
+1e-14, abstol 1e-15). Every row that the locked corners judge holds at every
+crossing. The stretch wake-up of 16 us is missed at four of the five, as it is at
+ff_cold and ss_cold of the locked corners (16.9 and 16.1 us, ``wake`` of
+``signoff/cleqf.toml``), and it gates nothing. The lowest phase margin is 52.1 deg (common mode,
+sf at 85 C) and the lowest unity-gain frequency 4.14 MHz (ff at 1.45 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - fc at Vc = 0.8 V / vdd (kHz)
+     - Response error (dB)
+     - THD (dBc)
+     - Wake-up (us)
+     - Release (us)
+     - PM dm / cm (deg)
+     - UGF (MHz)
+     - Retune error (%)
+   * - fs, 1.45 V, -20 C, passives high
+     - 0.013 / 152
+     - 0.028
+     - -59.7
+     - 16.5
+     - 7.9
+     - 75.8 / 69.0
+     - 5.3
+     - 0.39
+   * - sf, 1.45 V, 85 C, passives low
+     - 2.1 / 162
+     - 0.039
+     - -70.7
+     - 16.0
+     - 6.6
+     - 53.6 / 52.1
+     - 4.2
+     - 0.68
+   * - ff, 1.45 V, 85 C, passives low
+     - 1.6 / 169
+     - 0.065
+     - -67.6
+     - 16.9
+     - 6.3
+     - 55.7 / 58.1
+     - 4.1
+     - 0.13
+   * - ff, 1.65 V, -20 C, passives high
+     - 0.089 / 277
+     - 0.007
+     - -59.0
+     - 16.1
+     - 8.9
+     - 77.4 / 67.5
+     - 5.6
+     - 0.35
+   * - ss, 1.45 V, 85 C, passives low
+     - 0.61 / 131
+     - 0.041
+     - -72.1
+     - 16.3
+     - 6.3
+     - 52.8 / 54.2
+     - 4.2
+     - 0.52
+
+The sections below keep the earlier runs at the crossings, before the trim and on
+the schematic bank, and the runs that led to this one.
+
+Earlier run on the schematic bank
+---------------------------------
+
 The locked corners pair slow with cold and low supply, and fast with high supply.
 The specification's ranges allow other pairs, so the macro testbenches were run once
 outside CI at five crossings, with ``make crossings`` (configuration
