@@ -240,10 +240,11 @@ Signals present at the wake-up, over their phase
 The gates store the signal on their resistors at the release, so the ``blocker``
 and ``tone_wake`` testbenches take the phase of their signal as a parameter.
 CI runs all eight phases at ff_cold only, and the two worst phases of the
-table below at the other corners (225 and 270 deg for the blocker, 90 and
-135 deg for the tone). ``make phases`` runs both testbenches at every corner
+table below at the other corners (225 and 270 deg for the blocker, 45 and
+90 deg for the tone). ``make phases`` runs both testbenches at every corner
 and phase into ``build/phases/``. The table comes from one such run at commit
-c78f576 (2026-12-25, extracted bank, 80 runs, 45 CPU minutes).
+0ce3ce7 (2026-12-25, trimmed OTAs, extracted bank, testbench solver include,
+80 runs).
 
 .. list-table::
    :header-rows: 1
@@ -254,38 +255,42 @@ c78f576 (2026-12-25, extracted bank, 80 runs, 45 CPU minutes).
      - Tone HD2, worst (phase)
      - Tone HD2, best (phase)
    * - tt
-     - -64.7 dBc (225 deg)
-     - -65.9 dBc
-     - -47.1 dBc (90 deg)
-     - -58.3 dBc (180 deg)
+     - -64.6 dBc (225 deg)
+     - -65.5 dBc
+     - -46.3 dBc (45 deg)
+     - -58.8 dBc (180 deg)
    * - ss_cold
-     - -61.3 dBc (270 deg)
+     - -61.7 dBc (270 deg)
      - -62.0 dBc
-     - -44.8 dBc (45 deg)
-     - -56.1 dBc (180 deg)
+     - -47.7 dBc (90 deg)
+     - -57.8 dBc (180 deg)
    * - ss_hot
-     - -74.4 dBc (270 deg)
-     - -76.0 dBc
-     - -55.3 dBc (90 deg)
-     - -65.8 dBc (180 deg)
+     - -73.0 dBc (270 deg)
+     - -74.7 dBc
+     - -49.8 dBc (90 deg)
+     - -67.3 dBc (180 deg)
    * - ff_cold
-     - -54.2 dBc (180 deg)
-     - -55.0 dBc
-     - -41.1 dBc (90 deg)
-     - -51.1 dBc (180 deg)
+     - -54.4 dBc (180 deg)
+     - -54.9 dBc
+     - -40.6 dBc (45 deg)
+     - -51.5 dBc (180 deg)
    * - ff_hot
-     - -63.8 dBc (225 deg)
-     - -67.8 dBc
-     - -43.8 dBc (135 deg)
-     - -60.0 dBc (180 deg)
+     - -65.3 dBc (225 deg)
+     - -67.7 dBc
+     - -42.8 dBc (90 deg)
+     - -59.9 dBc (180 deg)
 
 The blocker holds its -40 dBc with at least 14 dB to spare, and its phase
-moves THD by less than 4 dB. The tone misses -50 dBc at six of the eight
-phases at every corner but ss_hot. Only 0 and 180 deg, which put the release
-near a zero crossing of the output, hold. The phases that CI runs at the
-other four corners give each corner's worst figure, except at ss_cold, where
-90 deg gives -44.89 dBc against -44.84 dBc at 45 deg. The cause and the cures tried are in the design failures ("A tone at the
-release, over its phase"), and the row is listed in ``signoff/pending``.
+moves THD by less than 3 dB. The tone misses -50 dBc at six of the eight
+phases at every corner, ss_hot included (-49.8 dBc). Only 0 and 180 deg, which
+put the release near a zero crossing of the output, hold. The phases that CI
+runs at the other four corners give each corner's worst figure. The cause and
+the cures tried are in the design failures ("A tone at the release, over its
+phase"), and the row is listed in ``signoff/pending``.
+
+The first sweep, at commit c78f576 before the trim amplifier, gave the same
+picture: the tone's worst was -41.1 dBc at ff_cold (90 deg) and -47.1 dBc at
+tt, and the blocker's -54.2 dBc at ff_cold (180 deg).
 
 Lasting blocker
 ---------------
