@@ -7,7 +7,9 @@ Tow-Thomas active-RC biquad, and each of its eight resistors is an nfet_01v8 in 
 with a quasi-floating gate (QFG). The gate is coupled by MIM capacitors to both ends of
 the channel, so it follows their mean and the quadratic term of the triode current
 cancels. A reverse-biased minimum pfet leaks the gate's DC level to Vc, and a reset
-switch holds it there while the OTAs start after power-down.
+switch holds it there while the OTAs start after power-down. Each OTA has a fast
+CMFB and a slow trim amplifier that moves the CMFB's null onto the input common
+mode, so the gates do not store the OTAs' common-mode errors at the release.
 
 ```
           ibias   pd                           vc
@@ -26,68 +28,72 @@ switch holds it there while the OTAs start after power-down.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-e84ced3 (2026-12-25), at the five corners of `signoff/cleqf.limits.toml`. Every
-transistor figure in it is the same, to the printed digits, as in the run of commit
-51b71aa earlier that day, which took 17 minutes on 8 cores with the machine to
-itself. In every macro testbench the resistor bank is the one drawn by
+d8e37df (2026-12-25) with an empty HOME, at the five corners of
+`signoff/cleqf.limits.toml`. It took 18 min on 8 cores and 100 CPU minutes (user
+plus sys). In every macro testbench the resistor bank is the one drawn by
 `layout/qfg_bank.py` and extracted by Magic (capacitance only); the OTAs, the bias,
 the wake-up control and the input switches are schematics with junction areas and
 estimated wire loads, and the routes between blocks carry estimated loads. The
 status column says "extracted" for figures with the extracted bank, and "model"
-for the model's. The worst corner is named.
+for the model's. The worst corner or sample is named.
 
 | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| fc with Vc = 0.8 V | at most 40 kHz | 0.25 kHz | 1.66 kHz (ff_hot) | met, extracted |
+| fc with Vc = 0.8 V | at most 40 kHz | 0.24 kHz | 1.57 kHz (ff_hot) | met, extracted |
+| the same, input common mode 0.30 and 0.40 V | at most 40 kHz | 1.07 kHz (0.30 V) | 4.71 kHz (ff_hot, 0.30 V) | met, extracted |
 | fc with Vc = vdd | at least 80 kHz | 191 kHz | 103 kHz (ss_hot) | met, extracted |
-| fc with Vc = vdd, input common mode 0.30 and 0.40 V | at least 80 kHz | 172 kHz (0.40 V) | 91.2 kHz (ss_hot, 0.40 V) | met, extracted |
-| response error at 10, 60 and 240 kHz, fc = 60 kHz | at most 1 dB | 0.015 dB | 0.058 dB (ff_hot) | met, extracted |
-| the same, input common mode 0.30 and 0.40 V | at most 1 dB | 0.034 dB (0.40 V) | 0.065 dB (ff_hot, 0.30 V) | met, extracted |
-| the same, 20 fixed-seed mismatch samples | at most 1 dB each | worst sample 0.53 dB | tt only in CI | met at tt, extracted; ff_cold reaches 1.23 dB in one sample (crossings, schematic) |
-| THD, 400 mVppd at 10 kHz, fc = 80 kHz | at most -40 dBc (stretch -50) | -66.3 dBc | -55.1 dBc (ff_cold) | met with the stretch, extracted |
-| the same, fc = 40 kHz | at most -40 dBc | -56.0 dBc | -43.2 dBc (ff_cold) | met, extracted |
-| the same, fc = 80 kHz, 10 fixed-seed mismatch samples | at most -40 dBc each | worst sample -60.4 dBc | tt only | met, extracted |
-| THD as above, woken under a full-scale 300 kHz blocker, worst of 8 release phases | at most -40 dBc | -64.8 dBc | -54.3 dBc (ff_cold) | met, extracted |
-| HD2 of a full-scale 10 kHz tone present at the release, fc = 40 kHz | at most -50 dBc | -57.8 dBc | -50.6 dBc (ff_cold) | met, extracted |
-| output noise, 100 Hz to 500 kHz, fc = 60 kHz | at most 150 uVrms | 80 uVrms | 91 uVrms (ff_hot) | met, extracted |
-| active power at 1.55 V | at most 75 uW | 65.0 uW | | met, extracted |
-| power-down supply current | at most 200 nA | 15.8 nA | 20.2 nA (ff_hot) | met, extracted |
-| input-pin current in power-down | at most 200 nA | 0.055 nA | 0.26 nA (ff_hot) | met, extracted |
-| wake-up to 1% with 100 mV DC input, fc = 80 kHz | at most 25 us (stretch 16) | 15.5 us | 15.8 us (ff_cold) | met with the stretch, extracted |
-| release of the gates after pd falls | at least 4 us | 7.5 us | 7.1 us (ff_hot) | met, extracted |
-| pins reconnected after the release | at least 50 ns | 333 ns | 200 ns (ff_cold) | met, extracted |
-| output offset sigma, 50 samples | at most 5 mV | 3.38 mV | | met, extracted |
-| phase margin, differential loops | at least 45 deg | 69.7 deg | 59.7 deg (ff_hot) | met, extracted |
-| phase margin, common-mode loops | at least 45 deg | 64.2 deg | 59.6 deg (ff_cold) | met, extracted |
-| unity-gain frequency in place | at least 4 MHz | 5.0 MHz | 4.34 MHz (ss_hot) | met, extracted |
-| OTA tail headroom | at least 50 mV | 558 mV | 335 mV (ss_cold) | met, extracted |
-| 10 kHz gain error after a supply ramp with pd low | at most 0.2 dB | 0.029 dB | 0.057 dB (ff_hot, 100 us) | met, extracted |
-| fc error after a 1 us pd pulse retunes 80 to 40 kHz | at most 2% | 0.94% | 1.20% (ff_hot) | met, extracted |
-| model's fc against the transistors | at most 5% | 0.68% | 1.53% (ss_cold) | met, model against extracted |
+| the same, input common mode 0.30 and 0.40 V | at least 80 kHz | 171 kHz (0.40 V) | 91.0 kHz (ss_hot, 0.40 V) | met, extracted |
+| response error at 10, 60 and 240 kHz, fc = 60 kHz | at most 1 dB | 0.027 dB | 0.064 dB (ff_hot) | met, extracted |
+| the same, input common mode 0.30 and 0.40 V | at most 1 dB | 0.100 dB (0.40 V) | 0.100 dB (tt, 0.40 V) | met, extracted |
+| the same, 20 fixed-seed mismatch samples at tt | at most 1 dB each | | 0.24 dB (sample 12) | met, extracted |
+| THD, 400 mVppd at 10 kHz, fc = 80 kHz | at most -40 dBc (stretch -50) | -65.9 dBc | -55.0 dBc (ff_cold) | met with the stretch, extracted |
+| the same, fc = 40 kHz | at most -40 dBc | -55.6 dBc | -43.1 dBc (ff_cold) | met, extracted |
+| the same, fc = 80 kHz, 10 fixed-seed mismatch samples at tt | at most -40 dBc each | | -61.5 dBc (sample 8) | met, extracted |
+| THD as above, woken under a full-scale 300 kHz blocker, eight release phases at ff_cold, 225 and 270 deg elsewhere | at most -40 dBc | -64.6 dBc | -54.4 dBc (ff_cold, 180 deg) | met, extracted |
+| HD2 of a full-scale 10 kHz tone present at the release, fc = 40 kHz, eight phases at ff_cold, 45 and 90 deg elsewhere | at most -50 dBc | -46.3 dBc (45 deg) | -40.6 dBc (ff_cold, 45 deg) | **not met**, listed in `signoff/pending`, extracted |
+| third-order product at 10 kHz of 100 mVpk tones at 170 and 330 kHz, fc = 60 kHz, input-referred | at most -45 dBc | -66.7 dBc | -50.7 dBc (ff_cold) | met, extracted |
+| PSRR against the passband gain, 1 to 300 kHz, 10 fixed-seed samples at tt | at least 50 dB each | | 53.8 dB (sample 6, 60 kHz) | met, extracted |
+| CMRR, the same | at least 50 dB each | | 53.7 dB (sample 6, 60 kHz) | met, extracted |
+| output noise, 100 Hz to 500 kHz, fc = 60 kHz | at most 150 uVrms | 81.7 uVrms | 93.0 uVrms (ff_hot) | met, extracted |
+| active power at 1.55 V | at most 75 uW | 69.6 uW | | met, extracted |
+| power-down supply current | at most 200 nA | 15.6 nA | 20.1 nA (ff_hot) | met, extracted |
+| input-pin current in power-down | at most 200 nA | 0.015 nA | 0.22 nA (ff_hot) | met, extracted |
+| wake-up to 1% with 100 mV DC input, fc = 80 kHz | at most 25 us (stretch 16) | 15.9 us | 16.9 us (ff_cold) | met, stretch missed at ff_cold, extracted |
+| the same, 10 fixed-seed mismatch samples at tt | at most 25 us each (stretch 16) | | 16.8 us (sample 7) | met, stretch missed in 3 samples, extracted |
+| release of the gates after pd falls | at least 4 us | 7.5 us | 7.0 us (ff_hot) | met, extracted |
+| pins reconnected after the release | at least 50 ns | 336 ns | 199 ns (ff_cold) | met, extracted |
+| each OTA's output common mode against the input's, sigma of 20 samples at tt | at most 1.5 mV | | 1.11 mV (OTA1), 1.16 mV (OTA2) | met, extracted |
+| output offset sigma, 50 samples | at most 5 mV | 3.43 mV | | met, extracted |
+| phase margin, differential loops | at least 45 deg | 66.3 deg | 56.5 deg (ff_hot) | met, extracted |
+| phase margin, common-mode loops | at least 45 deg | 60.4 deg | 56.2 deg (ff_cold) | met, extracted |
+| unity-gain frequency in place | at least 4 MHz | 4.67 MHz | 4.04 MHz (ss_hot) | met, extracted |
+| OTA tail headroom | at least 50 mV | 558 mV | 336 mV (ss_cold) | met, extracted |
+| 10 kHz gain error after a supply ramp with pd low, 100 us and 1 ms | at most 0.2 dB | 0.028 dB | 0.039 dB (ff_cold, 1 ms) | met, extracted |
+| the same after a 1 ms ramp with Vc = 0.8 vdd, pd high until 50 us after it | at most 0.2 dB | 0.040 dB | 0.070 dB (ff_cold) | met, extracted |
+| fc error after a 1 us pd pulse retunes 80 to 40 kHz | at most 2% | 0.59% | 0.76% (ss_cold) | met, extracted |
+| model's fc against the transistors | at most 5% | 0.86% | 1.21% (ff_cold) | met, model against extracted |
 | model's fc with Vc = 0.8 V / vdd | at most 40 / at least 80 kHz | 0.24 / 191 kHz | 1.56 (ff_hot) / 99 kHz (ss_hot) | met, model |
 | passband gain change under a lasting full-scale 300 kHz blocker, worst Vc for 40 to 80 kHz | at most 1 dB | 0.32 dB | 0.77 dB (ss_cold) | met, model with the leak and coupling of the extracted bank |
-| model's THD at fc = 80 / 40 kHz (transistors above) | | -66.8 / -56.5 dBc | -55.4 (ff_cold) / -43.7 dBc (ff_cold) | printed, model |
-| model's output noise (transistors above) | | 82.5 uVrms | 94.6 uVrms (ff_hot) | printed, model |
-| model's output offset sigma (transistors above) | | 2.91 mV | | printed, model |
+| model's THD at fc = 80 / 40 kHz (transistors above) | | -66.8 / -56.4 dBc | -55.4 / -43.7 dBc (ff_cold) | printed, model |
+| model's output noise (transistors above) | | 84.3 uVrms | 96.1 uVrms (ff_hot) | printed, model |
+| model's output offset sigma (transistors above) | | 3.05 mV | | printed, model |
 
 The bank alone (`signoff/qfg_bank.toml`, same run): DRC clean in KLayout and Magic,
-LVS matched by netgen (236 devices, 14 ports), 552.7 fF of extracted wiring, an area
-of 5702 um2 (103.5 by 55.1 um), and the gate coupling ratio of the R1 gate 0.958
-(ss_cold) to 0.971 against at least 0.953.
+LVS matched by netgen, 553 fF of extracted wiring, an area of 5702 um2, and the
+gate coupling ratio 0.958 (ss_cold) to 0.971 against at least 0.953.
 
-That run ends with SIGNOFF PASS for both `signoff/cleqf.toml` and
-`signoff/qfg_bank.toml`. What is not met yet stands in `signoff/pending`: the
-OTAs' common-mode accuracy under mismatch, and what follows from it (the response
-under mismatch at ff_cold, the wake-up under mismatch and at one crossing), and
-the retune at one crossing, and the supply and common-mode rejection at 60 and
-300 kHz under mismatch (`psrr` and `cmrr`, added after that run). The thinnest margins in CI are the tone present at the
-release (-50.6 against -50 dBc at ff_cold) and the stretch wake-up (15.8 against
-16 us). That run judged the tone at one phase only. Run since at eight phases of
-the tone (`make phases`, see the crossings), it misses at six of them, down to
--41.1 dBc at ff_cold, and it is listed in `signoff/pending`. CI now runs the
-blocker and the tone at all eight phases at ff_cold and at their two worst phases
-at the other corners. The model's figures beside the transistors' are in the datasheet
-(`doc/datasheet.rst`).
+That run ends with SIGNOFF PASS for `signoff/qfg_bank.toml` and SIGNOFF OPEN for
+`signoff/cleqf.toml`: 37 of its 39 spec items and both planted faults pass, and
+the two that fail are the tone present at the release (`tone_wake` and
+`tone_wake_phases`), which stand in `signoff/pending`. The gates store whatever
+signal is on their resistors at the release, and four cures have been tried
+(design failures, "A tone at the release, over its phase"). The pending list also
+holds the wake-up under mismatch at ff_cold, run outside CI, where 4 of 10 samples
+end just outside the 1% band. The wake-up stretch of 16 us, met before the OTAs
+got their trim amplifier, is now missed at ff_cold (16.9 us) and ss_cold; it gates
+nothing. The thinnest margins in CI are the unity-gain frequency at ss_hot
+(4.04 against 4 MHz) and the rejection rows (53.7 against 50 dB). The model's
+figures beside the transistors' are in the datasheet (`doc/datasheet.rst`).
 
 The tuning curve is steep: at tt fc goes from 40 to 80 kHz as Vc goes from about
 1.09 to 1.21 V. Runs at process and supply crossings outside CI are kept in
@@ -99,7 +105,7 @@ table in `doc/design_review.rst`. The drawn bank is shown in `doc/qfg_bank.png`.
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.45 to 1.65 V | one supply |
-| inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. For about 1 us around the release of the gates (1.1 to 1.7 us before it until 0.2 to 0.5 us after), R1 is fed from the outputs and the pins see no load. A DC input is stored correctly, a 300 kHz blocker present at the wake-up reaches the gates at about 0.07 of its amplitude, and a full-scale 10 kHz tone present at the release is stored on every gate as it stands then, which leaves its HD2 between -51.1 and -41.1 dBc at ff_cold (fc = 40 kHz), depending on its phase. |
+| inp, inn | input | common mode 0.35 V (0.30 to 0.40 V) | 400 mVppd differential full scale. The common mode must be within 1 mV of its final value before pd falls. For about 1 us around the release of the gates (1.1 to 1.7 us before it until 0.2 to 0.5 us after), R1 is fed from the outputs and the pins see no load. A DC input is stored correctly, a 300 kHz blocker present at the wake-up reaches the gates at about 0.07 of its amplitude, and a full-scale 10 kHz tone present at the release is stored on every gate as it stands then, which leaves its HD2 between -51.5 and -40.6 dBc at ff_cold (fc = 40 kHz), depending on its phase. |
 | outp, outn | output | common mode equal to the input's | drives 2 pF per side, no resistive load |
 | vc | input | 0.8 V to vdd | tuning voltage, from a DAC of up to 10 kOhm, final before pd falls, draws leakage only. A Vc that follows the supply (a DAC referenced to vdd) needs pd held high until vdd has settled, because the gates take the Vc of the moment when they are released. |
 | pd | input | CMOS, active high | power-down, held high while vdd ramps, wake-up runs on its falling edge. A ramp with pd low also ends in a working filter, but only with a Vc that is final before the bias starts. |
