@@ -177,7 +177,7 @@ under "Covered by" come from the CI run named in the README.
        ff_cold), ``tone_wake`` (over eight phases it misses, down to -41.1 dBc at
        ff_cold, and is listed in ``signoff/pending``),
        ``pins_after_release`` (at least 200 ns); locked ``wakeup`` (at most
-       17.0 us); own row ``wakeup_mismatch`` (10 samples, at most 16.8 us)
+       16.9 us); own row ``wakeup_mismatch`` (10 samples, at most 16.8 us)
    * - R12a
      - Opening R1 only around the release, with the input otherwise connected,
        leaves the R1 gates 23 mV from the operating point, and the joined R1 ends
@@ -297,5 +297,8 @@ runs; figures under "Covered by" come from the CI run named in the README.
        the filter is still settling then. They cancel in the differential gain
        to first order and decay with the leak, and the trim leaves them as they
        were.
-     - own rows ``ota_cm_accuracy`` (20 samples at tt) and ``wakeup_mismatch``
-       (10 samples at tt); the crossing in ``doc/crossings.rst``
+     - own rows ``ota_cm_accuracy`` (20 samples at tt, 1.11 and 1.16 mV sigma)
+       and ``wakeup_mismatch`` (10 samples at tt, worst 16.8 us); the crossing
+       settles in 16.9 us (crossings). With 10 samples at ff_cold, run outside
+       CI, 4 samples still end up to 0.69 mV outside the band, which is listed
+       in ``signoff/pending``
