@@ -292,7 +292,9 @@ runs; figures under "Covered by" come from the CI run named in the README.
        errors (5.4 mV sigma before, 1.1 mV now). The R2 and R4 gate offsets are
        not a common-mode move. Signed, they are opposite in the two halves
        (tt: +7.0 and -6.6 mV on R2, +8.7 and -4.7 mV on R4 before the trim;
-       +7.9, -8.5, +9.9 and -6.3 mV with it, ``wake`` at tt).
+       +7.9, -8.5, +9.9 and -6.3 mV with it, from a copy of the ``wake``
+       deck that prints each gate with its sign, run outside CI at tt on
+       eabc2ca and on the trimmed OTAs; ``wake`` itself now prints them signed).
        They are the differential state of OTA1's output at the release, which
        the filter is still settling then. They cancel in the differential gain
        to first order and decay with the leak, and the trim leaves them as they
